@@ -1,0 +1,51 @@
+# Build, test and sign off the delta-sigma modulator
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME = $(CURDIR)/build/xschem_home
+
+LEAF_CELLS = opamp cmfb bias integrator1 integrator2 phasegen comparator
+LEAF_NETLISTS = $(LEAF_CELLS:%=build/blocks/%.spice)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists check test signoff demo pending clean
+
+all: netlists
+
+netlists: $(LEAF_NETLISTS) build/blocks/opamp_core.spice build/rtl/sequencer.spice
+
+# Netlist each leaf schematic as a subcircuit
+.SECONDEXPANSION:
+build/blocks/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym
+	mkdir -p build/blocks $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/blocks $<
+	grep -q '^.subckt $*' $@
+
+# Join the opamp and its CMFBs into the opamp_core cell
+build/blocks/opamp_core.spice: blocks/opamp_core/opamp_core.spice build/blocks/opamp.spice build/blocks/cmfb.spice
+	cat $^ > $@
+
+include rtl/rtl.mk
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# Run every configuration whole, then show what is still open
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: netlists test signoff
+
+# Convert 0.3 of full scale on transistors at typical
+demo: netlists
+	signoff sim signoff/modulator.toml dc_sweep --corner tt_1p20V_27C --at vin_fs=0.3
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+# In-band SNDR of a bitstream
+
+import numpy as np
+from scipy.signal.windows import blackmanharris
+
+# Bins each side of the tone counted as signal. A coherent tone fills 3 bins
+# each side in a 4-term Blackman-Harris window, and the fourth catches a tone
+# that falls between bins.
+TONE_BINS = 4
+
+# Bins from DC up to the end of the DC lobe
+DC_BINS = 4
+
+# Fewest noise bins accepted in the band
+MIN_NOISE_BINS = 16
+
+
+def sndr_db(bits_or_y, fs, band, f_signal=None):
+    """SNDR in dB from DC to `band` Hz of a 0/1 bitstream or a real sequence.
+
+    The tone is the largest in-band bin unless f_signal is given.
+    """
+    y = np.asarray(bits_or_y, dtype=float)
+    if y.ndim != 1:
+        raise ValueError("sequence must be one-dimensional")
+    if not np.all(np.isfinite(y)):
+        raise ValueError("sequence holds a value that is not finite")
+    if fs <= 0 or not 0 < band <= fs / 2:
+        raise ValueError("band must lie between 0 and fs/2")
+
+    # map bits to +-1
+    if np.all((y == 0) | (y == 1)):
+        y = 2.0 * y - 1.0
+
+    # check the band holds enough bins
+    n = y.size
+    last = int(np.floor(band * n / fs))
+    if last - DC_BINS + 1 - (2 * TONE_BINS + 1) < MIN_NOISE_BINS:
+        raise ValueError(
+            f"{n} samples resolve only {last} bins up to {band:g} Hz; "
+            "the record is too short")
+
+    # take the windowed spectrum
+    window = blackmanharris(n, sym=False)
+    power = np.abs(np.fft.rfft(y * window)) ** 2
+    in_band = np.arange(DC_BINS, last + 1)
+
+    # place the tone
+    if f_signal is None:
+        tone = int(in_band[np.argmax(power[in_band])])
+    else:
+        tone = int(round(f_signal * n / fs))
+    if tone - TONE_BINS < DC_BINS or tone + TONE_BINS > last:
+        raise ValueError(
+            f"tone at {tone * fs / n:.6g} Hz is too close to DC or to the band edge")
+
+    # split signal and noise
+    is_tone = np.abs(in_band - tone) <= TONE_BINS
+    signal = power[in_band[is_tone]].sum()
+    noise = power[in_band[~is_tone]].sum()
+    if signal == 0:
+        raise ValueError("no power at the tone")
+    if noise == 0:
+        raise ValueError("no noise in the band, so SNDR is unbounded")
+    return float(10.0 * np.log10(signal / noise))

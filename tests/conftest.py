@@ -1,0 +1,17 @@
+# Shared test setup
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Import the project packages from the work tree
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture
+def cases():
+    return Path(__file__).resolve().parent / "cases"

@@ -1,0 +1,83 @@
+# Settling time tests
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from measure.settling import settling_time
+
+TAU = 1e-6
+
+
+def test_first_order_rise():
+    t = np.arange(0.0, 20 * TAU, 1e-9)
+    v = 1.0 - np.exp(-t / TAU)
+    assert settling_time(t, v, 0.0) == pytest.approx(np.log(1000) * TAU, rel=1e-3)
+    assert settling_time(t, v, 0.0, tolerance=1e-2) == pytest.approx(np.log(100) * TAU, rel=1e-3)
+
+
+def test_first_order_fall_after_a_delay():
+    t_start = 3e-6
+    t = np.arange(0.0, 25 * TAU, 1e-9)
+    v = np.where(t < t_start, 3.0, 2.0 + np.exp(-(t - t_start) / TAU))
+    assert settling_time(t, v, t_start) == pytest.approx(np.log(1000) * TAU, rel=1e-3)
+
+
+def test_ringing_step():
+    period = TAU / 5
+    t = np.arange(0.0, 20 * TAU, 5e-9)
+    v = 1.0 - np.exp(-t / TAU) * np.cos(2 * np.pi * t / period)
+
+    # last time the analytic error touches the band
+    def excess(time):
+        return abs(np.exp(-time / TAU) * np.cos(2 * np.pi * time / period)) - 1e-3
+    dense = np.linspace(5 * TAU, 8 * TAU, 300001)
+    last = np.flatnonzero(np.array([excess(time) for time in dense[::100]]) > 0)[-1] * 100
+    while excess(dense[last + 1]) > 0:
+        last += 1
+    expected = brentq(excess, dense[last], dense[last + 1])
+
+    settled = settling_time(t, v, 0.0)
+    assert settled == pytest.approx(expected, abs=0.01 * TAU)
+    assert np.log(1000) * TAU - period / 2 < settled <= np.log(1000) * TAU
+
+
+def test_settling_instant_is_interpolated():
+    # band is 1e-3; the error goes from -0.01 to -0.0005 between 2 s and 3 s
+    t = np.arange(21.0)
+    v = np.ones(21)
+    v[:4] = [0.0, 0.5, 0.99, 0.9995]
+    assert settling_time(t, v, 0.0) == pytest.approx(2.0 + 0.009 / 0.0095)
+
+
+def test_window_end_sets_the_final_value():
+    # a second step after t_end must not move the answer
+    t = np.arange(0.0, 30 * TAU, 1e-9)
+    v = 1.0 - np.exp(-t / TAU) + np.where(t > 25 * TAU, 0.5, 0.0)
+    assert settling_time(t, v, 0.0, t_end=20 * TAU) == pytest.approx(np.log(1000) * TAU, rel=1e-3)
+
+
+def test_undamped_ringing_never_settles():
+    t = np.arange(0.0, 20 * TAU, 5e-9)
+    v = 1.0 + 0.1 * np.sin(2 * np.pi * t / TAU)
+    v[0] = 0.0
+    with pytest.raises(ValueError, match="does not settle"):
+        settling_time(t, v, 0.0)
+
+
+def test_ramp_never_settles():
+    t = np.linspace(0.0, 1.0, 1001)
+    with pytest.raises(ValueError, match="does not settle"):
+        settling_time(t, t, 0.0)
+
+
+def test_no_step_fails():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError, match="no step"):
+        settling_time(t, np.ones(11), 0.0)
+
+
+def test_window_that_runs_backwards_fails():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError, match="after t_start"):
+        settling_time(t, t, 0.5, t_end=0.2)
