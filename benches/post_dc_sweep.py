@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Figures of the DC conversion bench: sinc2 mean of 256 bits and the v2 step at each decision."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure.bitstream import bits_from, edges, largest_step, sinc2_mean
+from measure.spicedata import read_wrdata
+
+CYCLES = 256
+FULL_SCALE = 0.5
+
+
+def main(folder):
+    data = read_wrdata(os.path.join(folder, "dc_sweep.txt"),
+                       ["time", "v(clk)", "v(dout)", "v(rdy)", "v(xdut.outbp)", "v(xdut.outbn)",
+                        "v(xdut.done)", "v(ip)", "v(in)"])
+    t = data["time"]
+    vddd = float(np.max(data["v(clk)"]))
+    half = vddd / 2
+
+    # take the first 256 bits after ready
+    ready = edges(t, data["v(rdy)"], half)
+    if ready.size == 0:
+        sys.exit("dc_sweep: RDY never rose")
+    bits = bits_from(t, data["v(dout)"], data["v(clk)"], half)
+    falling = edges(t, data["v(clk)"], half, rising=False)
+    bits = bits[falling > ready[0]][:CYCLES]
+    if bits.size < CYCLES:
+        sys.exit(f"dc_sweep: only {bits.size} bits after ready")
+
+    # compare the sinc2 mean with the applied level
+    applied = float(np.mean(data["v(ip)"] - data["v(in)"])) / FULL_SCALE
+    mean = sinc2_mean(bits)
+    print(f"vin_applied_fs = {applied:.6f}")
+    print(f"sinc2_mean_fs = {mean:.6f}")
+    print(f"error_pct = {100 * abs(mean - applied):.4f}")
+
+    # held v2 around each decision, before pair B turns off
+    v2 = data["v(xdut.outbp)"] - data["v(xdut.outbn)"]
+    strobes = edges(t, data["v(clk)"], half)
+    strobes = strobes[strobes > ready[0]]
+    done = edges(t, data["v(xdut.done)"], half)
+    delays = np.array([done[done > s][0] - s for s in strobes[:-1]])
+    step, when = largest_step(t, v2, strobes[:-1], 2e-9, float(np.max(delays)) + 0.2e-9)
+    print(f"decision_ns = {1e9 * float(np.max(delays)):.3f}")
+    print(f"v2_step_mv = {1000 * step:.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])

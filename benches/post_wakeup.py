@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Wake-up time, and bias and common-mode errors at ready against 20 cycles later."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure.bitstream import edges, sample
+from measure.spicedata import read_wrdata
+from measure.wakeup import error_at, ready_time, relative_error_pct
+
+PERIOD = 31.25e-6
+LATER = 20 * PERIOD
+BEFORE_EDGE = 5e-9
+
+
+def main(folder):
+    data = read_wrdata(os.path.join(folder, "wakeup.txt"))
+    t = data["time"]
+    half = float(np.max(data["v(clk)"])) / 2
+
+    # time from the late release (just after an edge)
+    release1 = edges(t, data["v(pd1)"], half, rising=False)[-1]
+    print(f"t_ready_us = {1e6 * ready_time(t, data['v(rdy1)'], half, release1):.3f}")
+
+    # errors of the early release (just before an edge) at ready
+    release2 = edges(t, data["v(pd2)"], half, rising=False)[-1]
+    ready2 = release2 + ready_time(t, data["v(rdy2)"], half, release2)
+    print(f"t_ready_early_us = {1e6 * (ready2 - release2):.3f}")
+    if ready2 + LATER > t[-1]:
+        sys.exit("wakeup: the run ends before the late reference point")
+    bias = -data["i(vmon)"]
+    print(f"bias_error_pct = {relative_error_pct(t, bias, ready2, ready2 + LATER):.4f}")
+
+    # pair A ends its last phase before ready at a falling edge, pair B at the ready edge
+    falling = edges(t, data["v(clk)"], half, rising=False)
+    end_a = falling[falling < ready2][-1] - BEFORE_EDGE
+    end_b = ready2 - BEFORE_EDGE
+    common_a = (data["v(xdut2.outap)"] + data["v(xdut2.outan)"]) / 2
+    common_b = (data["v(xdut2.outbp)"] + data["v(xdut2.outbn)"]) / 2
+    print(f"cm_error_a_mv = {1000 * error_at(t, common_a, end_a, end_a + LATER):.3f}")
+    print(f"cm_error_b_mv = {1000 * error_at(t, common_b, end_b, end_b + LATER):.3f}")
+    vdda = float(sample(t, data["v(vdda)"], [end_b])[0])
+    print(f"cm_at_ready_a_v = {float(sample(t, common_a, [end_a])[0]):.4f}")
+    print(f"cm_at_ready_b_v = {float(sample(t, common_b, [end_b])[0]):.4f}")
+    print(f"vdda_half_v = {vdda / 2:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])

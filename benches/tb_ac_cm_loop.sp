@@ -1,0 +1,72 @@
+Common-mode loop gain of each output pair with its dynamic CMFB
+* Loop broken between each CMFB and the load gates of its pair.
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.include $ROOT/benches/loop_network.inc
+
+.control
+* pair A: level shifts from the bias found by a first operating point
+op
+let high = v(vddd)
+let shift = v(half)
+let cmshift = v(half) - v(vbp2)
+set high = "$&high"
+set shift = "$&shift"
+set cmshift = "$&cmshift"
+alter vlap dc = $shift
+alter vlan dc = $shift
+alter vcap dc = $cmshift
+alter vcan dc = $cmshift
+op
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter vbka acmag = 1
+ac dec 40 10 100meg
+let loop = -v(ctla_f) / v(ctla)
+let mag = db(loop)
+let phase = 180 * cph(loop) / pi
+meas ac fc when mag=0
+meas ac crossing find phase when mag=0
+let fc_cm_a_khz = fc / 1000
+let pm_cm_a_deg = 180 + crossing
+echo "fc_cm_a_khz = $&fc_cm_a_khz"
+echo "pm_cm_a_deg = $&pm_cm_a_deg"
+
+* pair B: phase 2 levels
+alter vp1 dc = 0
+alter vena dc = 0
+alter vena_b dc = $high
+alter vmza dc = 0
+alter vp1y dc = 0
+alter vp2 dc = $high
+alter venb dc = $high
+alter venb_b dc = 0
+alter vmzb dc = $high
+alter vp2y dc = $high
+alter rfap 1e15
+alter rfan 1e15
+alter rcap 1e15
+alter rcan 1e15
+alter rfbp 1meg
+alter rfbn 1meg
+alter rcbp 1g
+alter rcbn 1g
+alter vlbp dc = $shift
+alter vlbn dc = $shift
+alter vcbp dc = $cmshift
+alter vcbn dc = $cmshift
+op
+alter vbka acmag = 0
+alter vbkb acmag = 1
+ac dec 40 10 100meg
+let loop = -v(ctlb_f) / v(ctlb)
+let mag = db(loop)
+let phase = 180 * cph(loop) / pi
+meas ac fc when mag=0
+meas ac crossing find phase when mag=0
+let fc_cm_b_khz = fc / 1000
+let pm_cm_b_deg = 180 + crossing
+echo "fc_cm_b_khz = $&fc_cm_b_khz"
+echo "pm_cm_b_deg = $&pm_cm_b_deg"
+.endc
+.end

@@ -1,0 +1,45 @@
+Whole modulator converting a DC level for 256 cycles
+
+.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.include $ROOT/blocks/modulator/modulator.spice
+
+* supplies, bias and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbench vbench 0 {vddd}
+vib ibn 0 {vdd}
+iib ibn ibias 50n
+rib ibn ibias 1g
+vrp rp 0 0.5
+vrn rn 0 0
+rrp rp refp 1k
+rrn rn refn 1k
+
+* input: full scale is 0.5 V differential around 0.25 V
+vip ip 0 {0.25 + 0.25 * vin_fs}
+vin in 0 {0.25 - 0.25 * vin_fs}
+rip ip inp 10k
+rin in inn 10k
+cip inp 0 2p
+cin inn 0 2p
+
+* clock and power-down through kit buffers
+vclk clk_src 0 pulse(0 {vddd} 31.25u 2n 2n 15.623u 31.25u)
+xbclk clk clk_src vbench 0 sg13g2_buf_1
+vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
+xbpd pd pd_src vbench 0 sg13g2_buf_1
+
+* device under test, outputs into kit buffers
+xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
+xbdout dout_buf dout vbench 0 sg13g2_buf_1
+xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
+
+.control
+save v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in)
+tran 10n 8.25m 0 200n
+set wr_singlescale
+set wr_vecnames
+wrdata dc_sweep.txt v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in)
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,48 @@
+Settling of each output pair with the largest charge packet
+
+.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+
+* supplies, bias and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbench vbench 0 {vddd}
+vib ibn 0 {vdd}
+iib ibn ibias 50n
+rib ibn ibias 1g
+ven en 0 {vddd}
+vrp rp 0 0.5
+vrn rn 0 0
+rrp rp refp 1k
+rrn rn refn 1k
+
+* input at positive full scale, y held at 0, so integrator 1 takes a1 (x - y) = 1
+vip ip 0 0.5
+vin in 0 0
+rip ip inp 10k
+rin in inn 10k
+cip inp 0 2p
+cin inn 0 2p
+vy y 0 0
+
+* clock through a kit buffer; run from the first edge, reset for one cycle
+vclk clk_src 0 pulse(0 {vddd} 31.25u 2n 2n 15.623u 31.25u)
+xbclk clk clk_src vbench 0 sg13g2_buf_1
+vrun run 0 pwl(0 0 30u 0 30.002u {vddd})
+vrst rst 0 pwl(0 {vddd} 62.55u {vddd} 62.552u 0)
+
+* blocks of the signal path
+xbias ibias en vbp1 vbp2 vdda 0 bias
+xpg clk run rst done y strobe p1 mza ena ena_b p1y p1yb p2 mzb enb enb_b p2y p2yb eq1 eq2 yd vddd 0 phasegen
+xcmp outbp outbn strobe ydec done vdda vddd 0 comparator
+xop sump sumn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 vdda 0 opamp_core
+xi1 inp inn refp refn sump sumn outap outan p1 enb p2 p1y p1yb eq1 0 integrator1
+xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2y p2yb enb eq2 vdda 0 integrator2
+
+.control
+save v(clk) v(ena) v(enb) v(outap) v(outan) v(outbp) v(outbn) v(vdda)
+tran 10n 96u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(clk) v(ena) v(enb) v(outap) v(outan) v(outbp) v(outbn) v(vdda)
+.endc
+.end

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of the modulator was reviewed by reading, before any circuit existed, against the
+specification and its locked limits. Each finding below gives the case that failed, the fix that
+went into the plan or the circuit, and the run that now covers it. The second table holds the cases
+of a later reading of the plan.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The off pair's Miller capacitor stays on the shared first-stage output, whose far plate sits
+       at VDDA. The first-stage node grows from about 50 fF to 0.3 pF or more and the phase margin
+       falls to 20 to 43 degrees.
+     - high
+     - Each Miller branch runs through its nulling device (MZA, MZB), which is also the series
+       switch. It opens with the early phase and closes one delay cell after its pair is on. The off
+       pair's driver gates are held at VSS (MHA, MHB).
+     - ``phase_margin_a`` and ``phase_margin_b`` with the other pair in its off state, and the planted
+       fault ``off_pair_miller_closed``, which must fail ``phase_margin_a``.
+   * - R2
+     - DAC 2 followed the comparator directly, so a changed decision moved charge into integrator 2
+       while C_DAC2 was still on its summing node.
+     - high
+     - DAC 1, DAC 2 and DOUT all take y_d. y_d is loaded when phase 2 ends (integrator 2 isolated)
+       and the DAC 2 selects fall with the summing switches.
+     - ``dc_sweep`` prints ``v2_step_mv``, the largest step of v2 around each decision.
+       ``model_agreement`` is still to come with the model.
+   * - R3
+     - A 100 ns delay chain kept pair B on after the strobe and cost about 0.33 uW.
+     - high
+     - The comparator's own completion signal ends phase 2. The phase generator holds one delay cell
+       per phase edge.
+     - ``running_power``, and the CPU seconds per cycle in the README.
+   * - R4
+     - A CM reference preset once and held on a capacitor drifts by leakage over a long run.
+     - high
+     - Each CMFB is refreshed from vbp2 in every off phase of its pair. Its level capacitor is driven
+       between VSS and VDDA, so no node holds its charge alone.
+     - ``conversion`` at ff_1p32V_70C. The 2000-cycle make target is still to come.
+   * - R5
+     - Sense capacitors that move the control node by k below one leave the output common mode far
+       from VDDA/2.
+     - medium
+     - The level capacitor sets the shift by charge balance (VDDA times C_R over the sense
+       capacitance), so k enters only through the small gap between the load gate voltage and vbp2.
+       The loads are five copies of the vbp2 replica unit.
+     - ``settling`` prints ``cm_end_a_mv`` and ``cm_end_b_mv`` at every corner.
+   * - R6
+     - One clock alignment cannot be worst for all four wake-up rows.
+     - medium
+     - The wake-up bench runs two modulators, released 0.5 us after and 0.5 us before a rising edge.
+     - ``wakeup_time``, ``wakeup_bias``, ``wakeup_cm_a`` and ``wakeup_cm_b``. The sequencer's own
+       bench is still to come.
+   * - R7
+     - The plan had no CPU budget for the whole-circuit decks.
+     - medium
+     - The netlist saves only measured nodes and each bench sets its own ``minutes``.
+     - CPU seconds per cycle in the README. The 10-minute line is not met yet and stands in
+       ``signoff/pending``.
+   * - R8
+     - The noise budget missed the quantization noise of the loop.
+     - medium
+     - The numpy model of the ideal loop gives the quantization floor (peak SQNR 70.9 dB at
+       -4.5 dBFS), below the plan's estimate, so the budget for circuit noise is tighter than planned.
+     - ``tests/test_loop.py`` holds the ideal loop against second-order theory at OSR 64.
+       ``peak_sndr`` comes with the model.
+   * - R9
+     - Loop benches without DC paths saturate at their operating point.
+     - medium
+     - Each summing node has a 1 kH plus 1 MOhm path with the VDDA/2 level shift, and each control
+       node 1 GOhm. A plain resistor was not enough (see the note on gate leakage).
+     - ``loop_gain`` prints the operating point and reports zero margin when it lies outside the swing.
+
+.. list-table:: Cases of the second reading
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A close decision lets both latch outputs fall together, a NAND reads that as done, and DAC 1
+       gets a different bit from DAC 2 and DOUT, so its error is not noise-shaped.
+     - high
+     - DAC 1, DAC 2 and DOUT all take y_d, loaded once integrator 2 is isolated and before phase 1
+       closes. In the comparator, done rises only when a detector sees one latch output a threshold
+       above the other and y has switched.
+     - ``decision_time`` and ``decision_order`` of the project's configuration (y correct for
+       +1 and -1 mV whenever done rises).
