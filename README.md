@@ -2,7 +2,7 @@
 
 A second-order switched-opamp delta-sigma modulator for an implantable pacemaker, on IHP SG13G2 1.2 V
 devices. It digitizes a 250 Hz electrogram band at a 32 kHz clock (OSR 64) with a 1-bit quantizer and a
-full scale of ±0.5 V differential, draws about a microwatt and a half while converting, and powers down
+full scale of ±0.5 V differential, draws under two microwatts while converting, and powers down
 between sensing windows.
 
 One fully differential two-stage opamp serves both integrators. Its Miller-compensated first stage is
@@ -46,7 +46,41 @@ the branch while its pair is off.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf cells netlisted by xschem, with the kit's junction
+areas and estimated wire loads), none from a layout, and all from the sign-off run of this revision
+(`signoff run signoff/modulator.toml`, 2026-12-22). The model rows are still to come.
+
+| Figure | Limit | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_70C |
+|---|---|---|---|---|---|
+| DC conversion error, 0.3 of full scale, sinc2 mean of 256 cycles | at most 1 %FS | not finished (simulator) | 0.068 %FS | 0.068 %FS | not finished (simulator) |
+| DC conversion error at typical, levels -0.7, -0.3, 0, 0.3, 0.7 | at most 1 %FS | 0.000 %FS at 0, the other levels not finished (simulator) | | | |
+| Largest step of the held v2 at a decision | none | 1.1 mV (at 0) | 17.1 mV | 8.4 mV | |
+| Phase margin, pair A with integrator 1 | at least 55 deg | 64.9 deg | 85.7 deg | 79.1 deg | 58.9 deg |
+| Phase margin, pair B with integrator 2 | at least 55 deg | 83.9 deg | 96.8 deg | 94.7 deg | 78.3 deg |
+| Phase margin over 20 mismatch samples, pair A / pair B | at least 55 deg | 60.0 / 80.2 deg (worst) | | | |
+| Common-mode phase margin, pair A / pair B | at least 55 deg | 111 / 126 deg | 118 / 129 deg | 115 / 128 deg | 110 / 124 deg |
+| Settling to 0.1 %, pair A | at most 10 us | 2.21 us | 1.89 us | 1.90 us | 9.30 us |
+| Settling to 0.1 %, pair B | at most 10 us | 0.96 us | 1.02 us | 1.02 us | does not settle (creep) |
+| Settling over 20 mismatch samples, pair A | at most 10 us | 9 of 20 creep and give no value, worst settled 14.0 us | | | |
+| Common mode at the end of the on phase, pair A / pair B | design target 50 mV | 5.0 / 6.2 mV | 3.3 / 2.7 mV | 2.3 / 1.6 mV | 14.0 mV / not measured |
+| Release of power-down to RDY, worst alignment | at most 125 us | 93.25 us | 93.25 us | 93.25 us | 93.25 us |
+| Bias error at RDY | at most 2 % | 3.36 % | 1.61 % | 1.52 % | 1.16 % |
+| Common-mode error at RDY, pair A / pair B | at most 20 mV | 34.1 / 1.5 mV | 19.9 / 0.9 mV | 20.8 / 1.0 mV | 43.8 / 2.7 mV |
+| Running power, all supplies, reference and IBIAS | at most 3 uW (stretch 1.5 uW) | 1.75 uW | | | |
+| Power-down current on VDDA | at most 50 nA | | | | 41.9 nA |
+| Logic leakage on VDDD in power-down (reported) | none | | | | 147 nA |
+| Input offset, 3 sigma over 30 samples (reported) | none | 7.3 mV | | | |
+| Comparator decision for 1 mV, strobe to done | at most 20 ns (project row) | 1.20 ns | 4.59 ns | 2.86 ns | 0.63 ns |
+
+The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
+and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
+
+One simulated cycle of the whole circuit takes about 3.7 s (ss_1p08V_70C, trapezoidal integration with
+a 200 ns maximum step, the wall time of that one ngspice process in the run above, with all eight cores
+busy), so the 256-cycle deck takes about 16 minutes on one core, against the 10-minute line of the plan. At typical and at the fast corner
+ngspice stopped with 'timestep too small' on every step that the bench runner tried, so the DC
+conversion rows are not measured there yet (see the design note on whole-circuit transients).
+
 
 ## Using the project
 
