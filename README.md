@@ -92,7 +92,7 @@ You need the machine's tools: ngspice, xschem, Yosys and the IHP SG13G2 kit unde
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`) |
+| `make demo` | builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`). At present ngspice stops short on this run (see Results), so the demo ends with that error |
 | `make check` | builds, runs the pytest cases and then `signoff run` on each configuration in `signoff/` |
 | `make test` | the pytest cases alone |
 | `make netlists` | xschem netlists of the leaf cells and the synthesized sequencer |
