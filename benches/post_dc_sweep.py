@@ -44,7 +44,7 @@ def main(folder):
     strobes = strobes[strobes > ready[0]]
     done = edges(t, data["v(xdut.done)"], half)
     delays = np.array([done[done > s][0] - s for s in strobes[:-1]])
-    step, when = largest_step(t, v2, strobes[:-1], 2e-9, float(np.max(delays)) + 0.2e-9)
+    step, _ = largest_step(t, v2, strobes[:-1], 2e-9, float(np.max(delays)) + 0.2e-9)
     print(f"decision_ns = {1e9 * float(np.max(delays)):.3f}")
     print(f"v2_step_mv = {1000 * step:.3f}")
 

@@ -1,5 +1,6 @@
 Common-mode loop gain of each output pair with its dynamic CMFB
-* Loop broken between each CMFB and the load gates of its pair.
+* Loop broken between each CMFB and the load gates of its pair. A margin read
+* at an operating point outside the output swing is reported as zero.
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/loop_network.inc
@@ -18,6 +19,12 @@ alter vlan dc = $shift
 alter vcap dc = $cmshift
 alter vcan dc = $cmshift
 op
+let cm = (v(outap) + v(outan)) / 2
+let diff_mv = 1000 * abs(v(outap) - v(outan))
+let opok = (cm gt 0.3) * (cm lt v(vdda) - 0.3) * (diff_mv lt 300)
+echo "op_cm_a_v = $&cm"
+echo "op_diff_a_mv = $&diff_mv"
+set okflag = "$&opok"
 alter vtp acmag = 0
 alter vtn acmag = 0
 alter vbka acmag = 1
@@ -28,7 +35,7 @@ let phase = 180 * cph(loop) / pi
 meas ac fc when mag=0
 meas ac crossing find phase when mag=0
 let fc_cm_a_khz = fc / 1000
-let pm_cm_a_deg = 180 + crossing
+let pm_cm_a_deg = (180 + crossing) * $okflag
 echo "fc_cm_a_khz = $&fc_cm_a_khz"
 echo "pm_cm_a_deg = $&pm_cm_a_deg"
 
@@ -56,6 +63,12 @@ alter vlbn dc = $shift
 alter vcbp dc = $cmshift
 alter vcbn dc = $cmshift
 op
+let cm = (v(outbp) + v(outbn)) / 2
+let diff_mv = 1000 * abs(v(outbp) - v(outbn))
+let opok = (cm gt 0.3) * (cm lt v(vdda) - 0.3) * (diff_mv lt 300)
+echo "op_cm_b_v = $&cm"
+echo "op_diff_b_mv = $&diff_mv"
+set okflag = "$&opok"
 alter vbka acmag = 0
 alter vbkb acmag = 1
 ac dec 40 10 100meg
@@ -65,7 +78,7 @@ let phase = 180 * cph(loop) / pi
 meas ac fc when mag=0
 meas ac crossing find phase when mag=0
 let fc_cm_b_khz = fc / 1000
-let pm_cm_b_deg = 180 + crossing
+let pm_cm_b_deg = (180 + crossing) * $okflag
 echo "fc_cm_b_khz = $&fc_cm_b_khz"
 echo "pm_cm_b_deg = $&pm_cm_b_deg"
 .endc

@@ -77,7 +77,8 @@ of a later reading of the plan.
      - medium
      - Each summing node has a 1 kH plus 1 MOhm path with the VDDA/2 level shift, and each control
        node 1 GOhm. A plain resistor was not enough (see the note on gate leakage).
-     - ``loop_gain`` prints the operating point and reports zero margin when it lies outside the swing.
+     - ``loop_gain`` and ``cm_loop`` print the operating point and report zero margin when it lies
+       outside the swing.
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
