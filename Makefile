@@ -9,11 +9,19 @@ LEAF_CELLS = opamp cmfb bias integrator1 integrator2 phasegen comparator
 LEAF_NETLISTS = $(LEAF_CELLS:%=build/blocks/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check test signoff demo pending clean
+.PHONY: all netlists packages check test signoff demo pending clean
 
 all: netlists
 
-netlists: $(LEAF_NETLISTS) build/blocks/opamp_core.spice build/rtl/sequencer.spice
+# Install the Python packages that the benches and tests import
+packages: build/python.stamp
+
+build/python.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlists: $(LEAF_NETLISTS) build/blocks/opamp_core.spice build/rtl/sequencer.spice build/benches/clock.inc
 
 # Netlist each leaf schematic as a subcircuit
 .SECONDEXPANSION:
@@ -27,13 +35,18 @@ build/blocks/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym
 build/blocks/opamp_core.spice: blocks/opamp_core/opamp_core.spice build/blocks/opamp.spice build/blocks/cmfb.spice
 	cat $^ > $@
 
+# Spell out the bench clock for the longest transient deck
+build/benches/clock.inc: benches/clock_pwl.py
+	mkdir -p build/benches
+	$(PYTHON) benches/clock_pwl.py $@ --cycles 270
+
 include rtl/rtl.mk
 
-test:
+test: packages
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration whole, then show what is still open
-signoff: netlists
+signoff: netlists packages
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 	@$(MAKE) --no-print-directory pending
 
@@ -44,7 +57,7 @@ pending:
 check: netlists test signoff
 
 # Convert 0.3 of full scale on transistors at typical
-demo: netlists
+demo: netlists packages
 	signoff sim signoff/modulator.toml dc_sweep --corner tt_1p20V_27C --at vin_fs=0.3
 
 clean:

@@ -2,6 +2,8 @@ Supply currents of the whole modulator in power-down with the clock running
 
 .option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/blocks/modulator/modulator.spice
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/benches/clock.inc
 
 * supplies, bias and references
 vdda vdda 0 {vdd}
@@ -22,7 +24,7 @@ cip inp 0 2p
 cin inn 0 2p
 
 * clock running, power-down held through a kit buffer
-vclk clk_src 0 pulse(0 {vddd} 31.25u 2n 2n 15.623u 31.25u)
+xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
 xbpd pd vbench vbench 0 sg13g2_buf_1
 xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator

@@ -2,6 +2,8 @@ Supply power of the whole modulator converting 0.3 of full scale
 
 .option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/blocks/modulator/modulator.spice
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/benches/clock.inc
 
 * supplies, bias and references
 vdda vdda 0 {vdd}
@@ -22,9 +24,9 @@ cip inp 0 2p
 cin inn 0 2p
 
 * clock and power-down through kit buffers
-vclk clk_src 0 pulse(0 {vddd} 31.25u 2n 2n 15.623u 31.25u)
+xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
-vpd pd_src 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
+xpd pd_src 0 edge_source t=1u v0={vddd} v1=0
 xbpd pd pd_src vbench 0 sg13g2_buf_1
 xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
 xbdout dout_buf dout vbench 0 sg13g2_buf_1

@@ -1,6 +1,8 @@
 Settling of each output pair with the largest charge packet
 
 .option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/benches/clock.inc
 
 * supplies, bias and references
 vdda vdda 0 {vdd}
@@ -25,10 +27,10 @@ cin inn 0 2p
 vy y 0 0
 
 * clock through a kit buffer; run from the first edge, reset for one cycle
-vclk clk_src 0 pulse(0 {vddd} 31.25u 2n 2n 15.623u 31.25u)
+xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
-vrun run 0 pwl(0 0 30u 0 30.002u {vddd})
-vrst rst 0 pwl(0 {vddd} 62.55u {vddd} 62.552u 0)
+xrun run 0 edge_source t=30u v0=0 v1={vddd}
+xrst rst 0 edge_source t=62.55u v0={vddd} v1=0
 
 * blocks of the signal path
 xbias ibias en vbp1 vbp2 vdda 0 bias

@@ -2,6 +2,8 @@ Wake-up of the whole modulator from power-on, two clock alignments
 
 .option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/blocks/modulator/modulator.spice
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/benches/clock.inc
 
 * supplies rise from 0 V with power-down held
 vdda vdda 0 pwl(0 0 20u {vdd})
@@ -24,11 +26,11 @@ cip inp 0 2p
 cin inn 0 2p
 
 * clock, and power-down released 0.5 us after an edge (1) and 0.5 us before one (2)
-vclk clk_src 0 pulse(0 {vddd} 31.25u 2n 2n 15.623u 31.25u)
+xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
-vpd1 pd1_src 0 pwl(0 {vddd} 94.25u {vddd} 94.252u 0)
+xpd1 pd1_src 0 edge_source t=94.25u v0={vddd} v1=0
 xbpd1 pd1 pd1_src vbench 0 sg13g2_buf_1
-vpd2 pd2_src 0 pwl(0 {vddd} 124.5u {vddd} 124.502u 0)
+xpd2 pd2_src 0 edge_source t=124.5u v0={vddd} v1=0
 xbpd2 pd2 pd2_src vbench 0 sg13g2_buf_1
 
 * two modulators sharing supplies, references and input

@@ -98,3 +98,72 @@ of a later reading of the plan.
        above the other and y has switched.
      - ``decision_time`` and ``decision_order`` of the project's configuration (y correct for
        +1 and -1 mV whenever done rises).
+
+.. list-table:: Findings of the review of the first circuit
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The reset never sets the common-mode charge of C_I1 and C_I2, and C_DC2 makes an uncancelled
+       step in the first phase 2 after power-down. The summing nodes sit near -158 mV in the first
+       cycle after RDY at typical, so the off summing switches get gate drive.
+     - high
+     - Still to come with the corners: the reset leaves each C_I at its zero-signal charge and
+       C_DC2's drive holds a level that makes its first step cancel.
+     - A row on the lowest summing-node voltage, printed by ``settling`` and ``dc_sweep``, comes
+       with the fix.
+   * - L2
+     - The settling creep is leakage of the off summing switches of the other integrator into the
+       active summing node, about 3 nA per switch at ff_1p32V_70C once its source sits below VSS.
+     - high
+     - Still to come: L1, then summing switches that leak nothing that matters into the active
+       summing node at ff_1p32V_70C.
+     - ``settling_a``, ``settling_b`` and their mismatch rows, and ``conversion`` at
+       ff_1p32V_70C.
+   * - L3
+     - At pair A's first turn-on after power-down the CMFB level drive lifts its control node above
+       VDDA while the outputs are still at VDDA, so the refresh device conducts backwards.
+     - high
+     - Still to come: the level drive steps only once the outputs have left VDDA.
+     - ``wakeup_cm_a`` at every corner.
+   * - L4
+     - ``wakeup_bias`` samples the bias monitor inside the kick of a clock edge, and its reference is
+       not shown to be final.
+     - medium
+     - Still to come: samples 5 ns before the edge, a reference shown final, vbp1 decoupled.
+     - ``wakeup_bias`` at every corner.
+   * - L5
+     - The cross-coupled first-stage load at 0.9 of its diode makes about one mismatch sample in ten
+       bistable.
+     - medium
+     - Still to come: a load ratio with which no sample of a 200-sample run at ss_1p08V_0C is
+       bistable.
+     - ``phase_margin_a_mismatch``, ``settling_a_mismatch`` and ``offset``.
+   * - L6
+     - The Miller capacitors were cut so that the planted R1 fault would fail a row, and pair A's
+       margin at ff_1p32V_70C fell to 59 degrees with most of the first-stage wire budget missing.
+     - high
+     - Still to come: the margin restored to 60 degrees with the whole wire budget, and a fault that
+       fails a row of the restored design.
+     - ``phase_margin_a`` and ``phase_margin_b`` at every corner, and the new fault.
+   * - L7
+     - Whole-circuit transients stopped with 'timestep too small' at a rising clock edge, about
+       once a millisecond, and the bench runner's retries hid it.
+     - high
+     - Every clock and power-down edge is a PWL with a point every 0.1 ns, and the clock is written
+       out in full because the repeating PWL stopped at its period boundary. The wrdata reader
+       accepts equal times, and the runner runs each deck once (see the note on transient time
+       steps).
+     - ``conversion_tt`` and ``conversion`` on the single run of each deck.
+   * - L8
+     - ``make demo`` and ``make check`` did not install the Python packages, the fault patch failed
+       ``git apply --check``, and merge leftovers of the opamp schematic were committed.
+     - low
+     - Both targets install ``requirements.txt``, the patch carries context and applies with git and
+       with patch, and the leftovers are gone.
+     - A clean clone with an empty HOME runs ``.ci/run``, which calls ``make check``.

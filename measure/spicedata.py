@@ -9,6 +9,7 @@ def read_wrdata(path, names=()):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict from vector name, as written in the header, to array.
+    Of rows with equal times only the last is kept.
     Every name in `names` must be present.
     """
     path = Path(path)
@@ -55,8 +56,14 @@ def read_wrdata(path, names=()):
     vectors = {name: data[:, column].copy() for column, name in enumerate(header)}
 
     # check the time scale
-    if "time" in vectors and np.any(np.diff(vectors["time"]) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
+    # A repeating PWL source makes ngspice write some time points twice at
+    # period boundaries, so an equal time keeps the later row.
+    if "time" in vectors:
+        step = np.diff(vectors["time"])
+        if np.any(step < 0):
+            raise ValueError(f"{path}: time is not increasing")
+        keep = np.append(step > 0, True)
+        vectors = {name: vector[keep] for name, vector in vectors.items()}
 
     # check the requested vectors
     missing = [name for name in names if name not in vectors]

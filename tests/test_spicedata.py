@@ -26,6 +26,13 @@ def test_missing_vector_fails(cases):
         read_wrdata(cases / "bits_10110.txt", ["v(dout)", "v(rdy)"])
 
 
+def test_repeated_time_keeps_the_later_row(cases):
+    data = read_wrdata(cases / "time_repeated.txt", ["v(dout)", "v(clk)"])
+    assert list(data["time"]) == pytest.approx([0, 1e-10, 2e-10, 4e-10])
+    assert list(data["v(dout)"]) == pytest.approx([0, 0, 1.2, 1.2])
+    assert data["v(clk)"][2] == pytest.approx(0.036)
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled_value.txt", "not a number"),
     ("short_row.txt", "2 columns, header names 3"),

@@ -1,23 +1,51 @@
 # Whole-circuit transients stopped with 'timestep too small'
 
-Long transients with the kit's standard cells stopped at random points with 'timestep too small' on one
-of the first nodes of the netlist: most often at a clock edge, sometimes during the supply ramp of the
-wake-up bench, and at ss_1p08V_0C already in the operating point. The same deck ran through with
-another maximum step or the other integration method. A cut-down deck of only the phase generator,
-comparator and sequencer failed the same way, so the cause lies in the simulation of the digital cells
-and not in the analog loop.
+Long transients with the kit's standard cells stopped with 'timestep too small' at a rising clock
+edge, about once a millisecond, on whichever node comes first in the netlist (most often ibias). The
+step taken across the edge gives a NaN Newton iterate in the OSDI PSP devices, which have no voltage
+limiting, and no smaller step recovers. A changed maximum step or integration method only moved the
+stop to another edge, so the bench runner's list of retries hid the fault instead of curing it.
 
-Fixes, in every transient bench:
+## What was tried
 
-- `trtol=1` tightens the truncation-error control. It removed the failures in the cut-down deck.
-- `rshunt=1e12` gives every node 1 TOhm to ground. The operating point at ss_1p08V_0C then converges,
-  because the held capacitor plates have a defined level. A held plate at 0.6 V loses about 9 aC in a
-  half cycle, which is 9 uV on C_I1.
-- The wake-up bench ramps its supplies over 20 us instead of 2 us. With the 2 us ramp every attempt at
-  ss_1p08V_0C stopped near 0.3 V of supply, while 20 us (and 0.2 us) ran through.
-- The bench runner tries the next entry of a fixed list of maximum steps and integration methods when
-  ngspice stops short. Nothing else in the deck changes, and a run that fails on every entry fails the
-  bench.
+Runs of the dc_sweep deck cut to 2 ms (64 cycles) at tt_1p20V_27C and 0.3 of full scale, one ngspice
+process each:
 
-The cost is CPU time: with `trtol=1` the 256-cycle deck takes longer than the 10-minute line of the
-plan (see the README).
+| Clock source | Integration | Result |
+|---|---|---|
+| PULSE, 2 ns edges | gear and trap, 100 and 200 ns, trtol 1 | stopped at an edge, every setting |
+| repeating PWL (td, r=0), 2 ns edges with a point every 0.1 ns | gear, 200 and 100 ns, trtol 1 | stopped at 1.9375 ms, both steps |
+| the same, the period boundary moved into the low phase | gear, 200 ns, trtol 1 | ran through |
+| PWL written out in full, 2 ns edges with a point every 0.1 ns | gear, 200 ns, trtol 1 | ran through |
+| PWL written out in full, plain 2 ns ramps | gear, 200 ns, trtol 1 | stopped at 1.5625 ms |
+| PWL written out in full, 0.5 ns edges with a point every 0.1 ns | gear, 1 us, trtol 7 | stopped at 1.34375 ms |
+
+Two causes are at work. A fast edge gives the NaN iterate, and a point every 0.1 ns over a 2 ns edge
+avoids it. The repeating PWL also stopped at an edge that coincides with its period boundary, where
+ngspice adds the period to the pattern's own times, so the clock is written out in full.
+
+## Fix
+
+- `benches/clock_pwl.py` writes the clock as one PWL source for 270 cycles, each edge 2 ns long with a
+  point every 0.1 ns. The Makefile builds it into `build/benches/clock.inc` with the netlists.
+- Power-down, run and reset steps use `edge_source` from `benches/sources.inc`, with the same edge.
+- The bench runner runs each deck once. A stop fails the bench.
+- The wrdata reader keeps the later of two rows with equal times.
+
+## Integration settings and CPU
+
+With the clock written out, the 64-cycle deck gave these CPU times (seconds for 64 cycles, seven
+runs sharing eight cores) and DOUT against the first row:
+
+| Integration | CPU | DOUT |
+|---|---|---|
+| gear, trtol 1, 200 ns | 254 s | reference |
+| gear, trtol 7, 1 us | 154 s | same 63 bits |
+| gear, trtol 7, 2 us | 151 s | differs from bit 8 |
+| trap, trtol 7, 1 us | 136 s | differs from bit 48 |
+| trap, trtol 7, 200 ns | 189 s | differs from bit 8 |
+
+Gear with trtol 7 and a 1 us step ran through at tt, but in the sign-off run it stopped at both slow
+corners: dc_sweep at 1.5 ms (ss_1p08V_0C) and 6.28 ms (ss_1p08V_70C), and wakeup during the supply ramp
+at 4.6 and 6.6 us. The whole-circuit decks therefore keep gear with trtol 1 and a 200 ns maximum step,
+and the CPU line of the plan is still missed (see the README).
