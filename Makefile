@@ -35,7 +35,7 @@ build/blocks/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym
 build/blocks/opamp_core.spice: blocks/opamp_core/opamp_core.spice build/blocks/opamp.spice build/blocks/cmfb.spice
 	cat $^ > $@
 
-# Spell out the bench clock for the longest transient deck
+# Spell out the bench clock and supply ramp
 build/benches/clock.inc: benches/clock_pwl.py
 	mkdir -p build/benches
 	$(PYTHON) benches/clock_pwl.py $@ --cycles 270

@@ -6,9 +6,9 @@ Wake-up of the whole modulator from power-on, two clock alignments
 .include $ROOT/build/benches/clock.inc
 
 * supplies rise from 0 V with power-down held
-vdda vdda 0 pwl(0 0 20u {vdd})
-vddd vddd 0 pwl(0 0 20u {vddd})
-vbench vbench 0 pwl(0 0 20u {vddd})
+xvdda vdda 0 supply_ramp level={vdd}
+xvddd vddd 0 supply_ramp level={vddd}
+xvbench vbench 0 supply_ramp level={vddd}
 vib ibn 0 {vdd}
 iib1 ibn ibias1 50n
 rib1 ibn ibias1 1g

@@ -52,9 +52,9 @@ areas and estimated wire loads), none from a layout, and all from the sign-off r
 
 | Figure | Limit | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_70C |
 |---|---|---|---|---|---|
-| DC conversion error, 0.3 of full scale, sinc2 mean of 256 cycles | at most 1 %FS | not finished (simulator) | 0.068 %FS | 0.068 %FS | not finished (simulator) |
-| DC conversion error at typical, levels -0.7, -0.3, 0, 0.3, 0.7 | at most 1 %FS | 0.000 %FS at 0, the other levels not finished (simulator) | | | |
-| Largest step of the held v2 at a decision | none | 1.1 mV (at 0) | 17.1 mV | 8.4 mV | |
+| DC conversion error, 0.3 of full scale, sinc2 mean of 256 cycles | at most 1 %FS | 0.020 %FS | 0.068 %FS | 0.056 %FS | 0.068 %FS |
+| DC conversion error at typical, levels -0.7, -0.3, 0, 0.3, 0.7 | at most 1 %FS | 0.054, 0.007, 0.024, 0.020, 0.078 %FS | | | |
+| Largest step of the held v2 at a decision | none | 7.4 mV (at 0.7) | 17.4 mV | 7.7 mV | 0.8 mV |
 | Phase margin, pair A with integrator 1 | at least 55 deg | 64.9 deg | 85.7 deg | 79.1 deg | 58.9 deg |
 | Phase margin, pair B with integrator 2 | at least 55 deg | 83.9 deg | 96.8 deg | 94.7 deg | 78.3 deg |
 | Phase margin over 20 mismatch samples, pair A / pair B | at least 55 deg | 60.0 / 80.2 deg (worst) | | | |
@@ -64,8 +64,8 @@ areas and estimated wire loads), none from a layout, and all from the sign-off r
 | Settling over 20 mismatch samples, pair A | at most 10 us | 9 of 20 creep and give no value, worst settled 14.0 us | | | |
 | Common mode at the end of the on phase, pair A / pair B | design target 50 mV | 5.0 / 6.2 mV | 3.3 / 2.7 mV | 2.3 / 1.6 mV | 14.0 mV / not measured |
 | Release of power-down to RDY, worst alignment | at most 125 us | 93.25 us | 93.25 us | 93.25 us | 93.25 us |
-| Bias error at RDY | at most 2 % | 3.36 % | 1.61 % | 1.52 % | 1.16 % |
-| Common-mode error at RDY, pair A / pair B | at most 20 mV | 34.1 / 1.5 mV | 19.9 / 0.9 mV | 20.8 / 1.0 mV | 43.8 / 2.7 mV |
+| Bias error at RDY | at most 2 % | 3.51 % | 1.66 % | 1.38 % | 1.07 % |
+| Common-mode error at RDY, pair A / pair B | at most 20 mV | 34.2 / 1.5 mV | 19.7 / 0.9 mV | 20.8 / 1.0 mV | 44.0 / 2.7 mV |
 | Running power, all supplies, reference and IBIAS | at most 3 uW (stretch 1.5 uW) | 1.75 uW | | | |
 | Power-down current on VDDA | at most 50 nA | | | | 41.9 nA |
 | Logic leakage on VDDD in power-down (reported) | none | | | | 147 nA |
@@ -75,11 +75,11 @@ areas and estimated wire loads), none from a layout, and all from the sign-off r
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-One simulated cycle of the whole circuit takes about 3.7 s (ss_1p08V_70C, trapezoidal integration with
-a 200 ns maximum step, the wall time of that one ngspice process in the run above, with all eight cores
-busy), so the 256-cycle deck takes about 16 minutes on one core, against the 10-minute line of the plan. At typical and at the fast corner
-ngspice stopped with 'timestep too small' on every step that the bench runner tried, so the DC
-conversion rows are not measured there yet (see the design note on whole-circuit transients).
+One simulated cycle of the whole circuit takes about 4.0 s (tt_1p20V_27C at 0.3 of full scale, gear
+with trtol 1 and a 200 ns maximum step, the wall time of that one ngspice process in the run above with
+all eight cores busy), so the 256-cycle deck takes about 18 minutes on one core, against the 10-minute
+line of the plan. Looser integration settings ran faster at typical but stopped at the slow corners
+(see the design note on transient time steps).
 
 
 ## Using the project
@@ -92,8 +92,8 @@ You need the machine's tools: ngspice, xschem, Yosys and the IHP SG13G2 kit unde
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`). At present ngspice stops short on this run (see Results), so the demo ends with that error |
-| `make check` | builds, runs the pytest cases and then `signoff run` on each configuration in `signoff/` |
+| `make demo` | installs the Python packages, builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`); it takes about 18 minutes |
+| `make check` | installs the Python packages, builds, runs the pytest cases and then `signoff run` on each configuration in `signoff/` |
 | `make test` | the pytest cases alone |
 | `make netlists` | xschem netlists of the leaf cells and the synthesized sequencer |
 | `python3 -m model.loop` | the ideal loop: coefficients, state swings and the quantization floor |
