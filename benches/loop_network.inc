@@ -9,7 +9,7 @@ vib ibn 0 {vdd}
 iib ibn ibias 50n
 rib ibn ibias 1g
 ven en 0 {vddd}
-xbias ibias en vbp1 vbp2 vdda 0 bias
+xbias ibias en en vbp1 vbp2 vrst vdda 0 bias
 
 * references and input, held in the sampling state
 vrp refp 0 0.5
@@ -43,8 +43,8 @@ vbka ctla ctla_f dc 0 ac 0
 vbkb ctlb ctlb_f dc 0 ac 0
 
 * integrators and comparator as loads
-xi1 inp inn refp refn sump sumn outap outan p1 enb p2 p1y p1yb eq 0 integrator1
-xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2y p2yb enb eq vdda 0 integrator2
+xi1 inp inn refp refn sump sumn outap outan p1 p1 enb p2 p1y p1yb eq vrst 0 integrator1
+xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2 p2y p2yb enb eq vrst vdda 0 integrator2
 xcmp outbp outbn strobe y done vdda vddd 0 comparator
 
 * loop break at the opamp inputs

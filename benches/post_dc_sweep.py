@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the DC conversion bench: sinc2 mean of 256 bits and the v2 step at each decision."""
+"""DC conversion figures: sinc2 mean of 256 bits, v2 step at each decision, summing-node floor."""
 import os
 import sys
 
@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.bitstream import bits_from, edges, largest_step, sinc2_mean
+from measure.settling import floor_at_phase_ends
 from measure.spicedata import read_wrdata
 
 CYCLES = 256
@@ -16,7 +17,8 @@ FULL_SCALE = 0.5
 def main(folder):
     data = read_wrdata(os.path.join(folder, "dc_sweep.txt"),
                        ["time", "v(clk)", "v(dout)", "v(rdy)", "v(xdut.outbp)", "v(xdut.outbn)",
-                        "v(xdut.done)", "v(ip)", "v(in)"])
+                        "v(xdut.done)", "v(ip)", "v(in)", "v(xdut.sump)", "v(xdut.sumn)",
+                        "v(xdut.ena)", "v(xdut.enb)"])
     t = data["time"]
     vddd = float(np.max(data["v(clk)"]))
     half = vddd / 2
@@ -47,6 +49,11 @@ def main(folder):
     step, _ = largest_step(t, v2, strobes[:-1], 2e-9, float(np.max(delays)) + 0.2e-9)
     print(f"decision_ns = {1e9 * float(np.max(delays)):.3f}")
     print(f"v2_step_mv = {1000 * step:.3f}")
+
+    # summing nodes at the end of every phase from ready on
+    nodes = [data["v(xdut.sump)"], data["v(xdut.sumn)"]]
+    enables = [data["v(xdut.ena)"], data["v(xdut.enb)"]]
+    print(f"v_sum_min_mv = {1000 * floor_at_phase_ends(t, nodes, enables, half, ready[0]):.2f}")
 
 
 if __name__ == "__main__":

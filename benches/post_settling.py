@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling time of each output pair after turn-on, and its common mode at the end of the phase."""
+"""Settling of each output pair, its common mode at the end of the phase, and the summing-node floor."""
 import os
 import sys
 
@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.bitstream import edges, sample
-from measure.settling import settling_time
+from measure.settling import floor_at_phase_ends, settling_time
 from measure.spicedata import read_wrdata
 
 FIRST_CONVERSION = 62.5e-6
@@ -37,6 +37,14 @@ def main(folder):
     t = data["time"]
     pair(t, data["v(ena)"], data["v(outap)"], data["v(outan)"], data["v(vdda)"], "a")
     pair(t, data["v(enb)"], data["v(outbp)"], data["v(outbn)"], data["v(vdda)"], "b")
+
+    # summing nodes at the end of every phase after reset, and their lowest kick
+    half = float(np.max(data["v(ena)"])) / 2
+    nodes = [data["v(sump)"], data["v(sumn)"]]
+    floor = floor_at_phase_ends(t, nodes, [data["v(ena)"], data["v(enb)"]], half, FIRST_CONVERSION)
+    print(f"v_sum_min_mv = {1000 * floor:.2f}")
+    after = t > FIRST_CONVERSION
+    print(f"v_sum_kick_mv = {1000 * min(float(np.min(node[after])) for node in nodes):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up time, and bias and common-mode errors at ready against 20 cycles later."""
+"""Wake-up time, bias and common-mode errors at ready against 20 cycles later, and CMFB headroom."""
 import os
 import sys
 
@@ -28,15 +28,22 @@ def main(folder):
     release2 = edges(t, data["v(pd2)"], half, rising=False)[-1]
     ready2 = release2 + ready_time(t, data["v(rdy2)"], half, release2)
     print(f"t_ready_early_us = {1e6 * (ready2 - release2):.3f}")
-    if ready2 + LATER > t[-1]:
-        sys.exit("wakeup: the run ends before the late reference point")
+    if ready2 + 2 * LATER > t[-1]:
+        sys.exit("wakeup: the run ends before the last reference point")
+
+    # bias 5 ns before the ready edge, against 20 and 40 cycles later
+    # The clock edge kicks the bias line for a few hundred ns, so every sample
+    # is taken just before an edge.
+    rising = edges(t, data["v(clk)"], half)
+    edge = rising[rising < ready2][-1] - BEFORE_EDGE
     bias = -data["i(vmon)"]
-    print(f"bias_error_pct = {relative_error_pct(t, bias, ready2, ready2 + LATER):.4f}")
+    print(f"bias_error_pct = {relative_error_pct(t, bias, edge, edge + LATER):.6f}")
+    print(f"bias_reference_drift_pct = {relative_error_pct(t, bias, edge + LATER, edge + 2 * LATER):.6f}")
 
     # pair A ends its last phase before ready at a falling edge, pair B at the ready edge
     falling = edges(t, data["v(clk)"], half, rising=False)
     end_a = falling[falling < ready2][-1] - BEFORE_EDGE
-    end_b = ready2 - BEFORE_EDGE
+    end_b = edge
     common_a = (data["v(xdut2.outap)"] + data["v(xdut2.outan)"]) / 2
     common_b = (data["v(xdut2.outbp)"] + data["v(xdut2.outbn)"]) / 2
     print(f"cm_error_a_mv = {1000 * error_at(t, common_a, end_a, end_a + LATER):.3f}")
@@ -45,6 +52,13 @@ def main(folder):
     print(f"cm_at_ready_a_v = {float(sample(t, common_a, [end_a])[0]):.4f}")
     print(f"cm_at_ready_b_v = {float(sample(t, common_b, [end_b])[0]):.4f}")
     print(f"vdda_half_v = {vdda / 2:.4f}")
+
+    # CMFB control nodes against VDDA once the supplies are up, both modulators
+    supply = data["v(vdda)"]
+    up = t >= t[np.argmax(supply >= 0.99 * np.max(supply))]
+    controls = [data[f"v(xdut{unit}.xop.ctl{pair})"] for unit in (1, 2) for pair in "ab"]
+    headroom = min(float(np.min(supply[up] - control[up])) for control in controls)
+    print(f"ctl_headroom_mv = {1000 * headroom:.2f}")
 
 
 if __name__ == "__main__":

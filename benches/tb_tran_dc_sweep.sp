@@ -37,11 +37,11 @@ xbdout dout_buf dout vbench 0 sg13g2_buf_1
 xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 
 .control
-save v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in)
+save v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in) v(xdut.sump) v(xdut.sumn) v(xdut.ena) v(xdut.enb)
 tran 10n 8.25m 0 200n
 set wr_singlescale
 set wr_vecnames
-wrdata dc_sweep.txt v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in)
+wrdata dc_sweep.txt v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in) v(xdut.sump) v(xdut.sumn) v(xdut.ena) v(xdut.enb)
 rusage totcputime
 .endc
 .end

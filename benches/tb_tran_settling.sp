@@ -31,20 +31,21 @@ xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
 xrun run 0 edge_source t=30u v0=0 v1={vddd}
 xrst rst 0 edge_source t=62.55u v0={vddd} v1=0
+xrdy rdy 0 edge_source t=62.55u v0=0 v1={vddd}
 
 * blocks of the signal path
-xbias ibias en vbp1 vbp2 vdda 0 bias
-xpg clk run rst done y strobe p1 mza ena ena_b p1y p1yb p2 mzb enb enb_b p2y p2yb eq1 eq2 yd vddd 0 phasegen
+xbias ibias en rdy vbp1 vbp2 vrst vdda 0 bias
+xpg clk run rst done y strobe p1 p1s mza ena ena_b p1y p1yb p2 p2s mzb enb enb_b p2y p2yb eq1 eq2 yd vddd 0 phasegen
 xcmp outbp outbn strobe ydec done vdda vddd 0 comparator
 xop sump sumn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 vdda 0 opamp_core
-xi1 inp inn refp refn sump sumn outap outan p1 enb p2 p1y p1yb eq1 0 integrator1
-xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2y p2yb enb eq2 vdda 0 integrator2
+xi1 inp inn refp refn sump sumn outap outan p1 p1s enb p2 p1y p1yb eq1 vrst 0 integrator1
+xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2s p2y p2yb enb eq2 vrst vdda 0 integrator2
 
 .control
-save v(clk) v(ena) v(enb) v(outap) v(outan) v(outbp) v(outbn) v(vdda)
+save v(sump) v(sumn) v(clk) v(ena) v(enb) v(outap) v(outan) v(outbp) v(outbn) v(vdda)
 tran 10n 96u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata settling.txt v(clk) v(ena) v(enb) v(outap) v(outan) v(outbp) v(outbn) v(vdda)
+wrdata settling.txt v(sump) v(sumn) v(clk) v(ena) v(enb) v(outap) v(outan) v(outbp) v(outbn) v(vdda)
 .endc
 .end

@@ -3,6 +3,7 @@
 import numpy as np
 
 from measure._trace import checked_trace, value_at
+from measure.bitstream import edges
 
 
 def settling_time(t, v, t_start, tolerance=1e-3, t_end=None, margin=0.1):
@@ -46,3 +47,20 @@ def settling_time(t, v, t_start, tolerance=1e-3, t_end=None, margin=0.1):
             f"does not settle to {tolerance:g} of the step before the last "
             f"{margin:.0%} of the window")
     return float(settled - t_start)
+
+
+
+def floor_at_phase_ends(t, nodes, enables, threshold, t_from, before=20e-9):
+    """Lowest value of any node `before` each falling edge of any enable after t_from.
+
+    Each node is read where its pair has settled, at the end of every on phase,
+    so the charge kick at the start of a phase does not count.
+    """
+    ends = []
+    for enable in enables:
+        falling = edges(t, enable, threshold, rising=False)
+        ends.extend(falling[falling > t_from + before] - before)
+    if not ends:
+        raise ValueError("no phase ends after t_from")
+    t = np.asarray(t, dtype=float)
+    return float(min(np.min(value_at(*checked_trace(t, node), sorted(ends))) for node in nodes))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from measure.settling import settling_time
+from measure.settling import floor_at_phase_ends, settling_time
 
 TAU = 1e-6
 
@@ -81,3 +81,22 @@ def test_window_that_runs_backwards_fails():
     t = np.linspace(0.0, 1.0, 11)
     with pytest.raises(ValueError, match="after t_start"):
         settling_time(t, t, 0.5, t_end=0.2)
+
+
+def test_floor_reads_each_phase_end_only():
+    t = np.arange(0.0, 100e-6, 10e-9)
+    enable = np.where((t % 20e-6) < 10e-6, 1.2, 0.0)
+
+    # a kick at each turn-on, then a level that falls by 10 mV a phase
+    phase = np.floor(t / 20e-6)
+    level = 0.05 - 0.01 * phase
+    kick = np.where((t % 20e-6) < 1e-6, -0.3, 0.0)
+    node = level + kick
+    assert floor_at_phase_ends(t, [node, node + 0.02], [enable], 0.6, 0.0) == pytest.approx(0.01, abs=1e-6)
+    assert floor_at_phase_ends(t, [node], [enable], 0.6, 50e-6) == pytest.approx(0.01, abs=1e-6)
+
+
+def test_floor_without_phase_ends_fails():
+    t = np.arange(0.0, 10e-6, 10e-9)
+    with pytest.raises(ValueError):
+        floor_at_phase_ends(t, [t * 0], [t * 0 + 1.2], 0.6, 0.0)

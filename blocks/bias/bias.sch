@@ -7,10 +7,12 @@ E {}
 T {Bias mirrors with power-down} 0 -260 0 0 0.6 0.6 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -300 30 0 0 {name=p2 lab=en}
-C {opin.sym} -300 60 0 0 {name=p3 lab=vbp1}
-C {opin.sym} -300 90 0 0 {name=p4 lab=vbp2}
-C {iopin.sym} -300 120 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -300 150 0 0 {name=p6 lab=vss}
+C {ipin.sym} -300 60 0 0 {name=p3 lab=rdy}
+C {opin.sym} -300 90 0 0 {name=p4 lab=vbp1}
+C {opin.sym} -300 120 0 0 {name=p5 lab=vbp2}
+C {opin.sym} -300 150 0 0 {name=p6 lab=vrst}
+C {iopin.sym} -300 180 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -300 210 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=en}
@@ -95,3 +97,31 @@ C {sg13g2_pr/cap_cpara.sym} 1140 580 0 0 {name=CW3 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1140 550 0 0 {name=l53 lab=vbp2}
 C {lab_pin.sym} 1140 610 0 0 {name=l54 lab=vss}
 T {line to both CMFBs} 1210 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1660 580 0 0 {name=CD[3:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1660 550 0 0 {name=l55 lab=vbp1}
+C {lab_pin.sym} 1660 610 0 0 {name=l56 lab=vdda}
+T {holds the tail gate against the clock kick} 1730 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 740 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 770 0 1 {name=l57 lab=ra}
+C {lab_pin.sym} 80 740 0 0 {name=l58 lab=en_b}
+C {lab_pin.sym} 120 710 0 1 {name=l59 lab=vdda}
+C {lab_pin.sym} 120 740 0 1 {name=l60 lab=vdda}
+T {reset level on while enabled} 170 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 740 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 770 0 1 {name=l61 lab=rb}
+C {lab_pin.sym} 600 740 0 0 {name=l62 lab=rdy}
+C {lab_pin.sym} 640 710 0 1 {name=l63 lab=ra}
+C {lab_pin.sym} 640 740 0 1 {name=l64 lab=vdda}
+T {and off once ready} 690 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 740 0 0 {name=MR3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 770 0 1 {name=l65 lab=vrst}
+C {lab_pin.sym} 1120 740 0 0 {name=l66 lab=vrst}
+C {lab_pin.sym} 1160 710 0 1 {name=l67 lab=rb}
+C {lab_pin.sym} 1160 740 0 1 {name=l68 lab=vdda}
+T {upper half of the vdda/2 divider} 1210 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 740 0 0 {name=MR4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 770 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 1640 740 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 1680 710 0 1 {name=l71 lab=vrst}
+C {lab_pin.sym} 1680 740 0 1 {name=l72 lab=vrst}
+T {half width, so the level sits just above vdda/2} 1730 780 0 0 0.2 0.2 {}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 1140 70 0 0 {name=l5 lab=ctl}
 C {lab_pin.sym} 1140 130 0 0 {name=l6 lab=drv}
 T {half the total sense capacitance sets the vdda/2 shift} 1210 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 100 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 70 0 1 {name=l7 lab=vdda}
+C {lab_pin.sym} 1680 70 0 1 {name=l7 lab=sp}
 C {lab_pin.sym} 1640 100 0 0 {name=l8 lab=en_b}
 C {lab_pin.sym} 1680 130 0 1 {name=l9 lab=drv}
 C {lab_pin.sym} 1680 100 0 1 {name=l10 lab=vdda}
@@ -59,3 +59,9 @@ C {sg13g2_pr/cap_cpara.sym} 100 420 0 0 {name=CW2 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 100 390 0 0 {name=l25 lab=drv}
 C {lab_pin.sym} 100 450 0 0 {name=l26 lab=vss}
 T {drive wiring} 170 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 420 0 0 {name=MR l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 450 0 1 {name=l27 lab=sp}
+C {lab_pin.sym} 600 420 0 0 {name=l28 lab=vbp2}
+C {lab_pin.sym} 640 390 0 1 {name=l29 lab=vdda}
+C {lab_pin.sym} 640 420 0 1 {name=l30 lab=vdda}
+T {one load unit, so the drive ramps as the outputs fall} 690 460 0 0 0.2 0.2 {}

@@ -16,12 +16,14 @@ C {ipin.sym} -300 210 0 0 {name=p8 lab=refn}
 C {ipin.sym} -300 240 0 0 {name=p9 lab=p1e}
 C {ipin.sym} -300 270 0 0 {name=p10 lab=p1l}
 C {ipin.sym} -300 300 0 0 {name=p11 lab=p2}
-C {ipin.sym} -300 330 0 0 {name=p12 lab=p2y}
-C {ipin.sym} -300 360 0 0 {name=p13 lab=p2yb}
-C {ipin.sym} -300 390 0 0 {name=p14 lab=dc}
-C {ipin.sym} -300 420 0 0 {name=p15 lab=eq}
-C {iopin.sym} -300 450 0 0 {name=p16 lab=vdda}
-C {iopin.sym} -300 480 0 0 {name=p17 lab=vss}
+C {ipin.sym} -300 330 0 0 {name=p12 lab=p2s}
+C {ipin.sym} -300 360 0 0 {name=p13 lab=p2y}
+C {ipin.sym} -300 390 0 0 {name=p14 lab=p2yb}
+C {ipin.sym} -300 420 0 0 {name=p15 lab=dc}
+C {ipin.sym} -300 450 0 0 {name=p16 lab=eq}
+C {ipin.sym} -300 480 0 0 {name=p17 lab=lvl}
+C {iopin.sym} -300 510 0 0 {name=p18 lab=vdda}
+C {iopin.sym} -300 540 0 0 {name=p19 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=CSP[3:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=r2p}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=outap}
@@ -80,26 +82,26 @@ C {lab_pin.sym} 1680 420 0 1 {name=l32 lab=vss}
 T {matched to MB1} 1730 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l33 lab=r2p}
-C {lab_pin.sym} 80 580 0 0 {name=l34 lab=p2}
+C {lab_pin.sym} 80 580 0 0 {name=l34 lab=p2s}
 C {lab_pin.sym} 120 610 0 1 {name=l35 lab=sumn}
 C {lab_pin.sym} 120 580 0 1 {name=l36 lab=vss}
 T {sampling caps to the summing node} 170 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 580 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 550 0 1 {name=l37 lab=r2n}
-C {lab_pin.sym} 600 580 0 0 {name=l38 lab=p2}
+C {lab_pin.sym} 600 580 0 0 {name=l38 lab=p2s}
 C {lab_pin.sym} 640 610 0 1 {name=l39 lab=sump}
 C {lab_pin.sym} 640 580 0 1 {name=l40 lab=vss}
 T {matched to MS1} 690 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 580 0 0 {name=MS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 550 0 1 {name=l41 lab=ip}
 C {lab_pin.sym} 1120 580 0 0 {name=l42 lab=p2}
-C {lab_pin.sym} 1160 610 0 1 {name=l43 lab=sumn}
+C {lab_pin.sym} 1160 610 0 1 {name=l43 lab=tp}
 C {lab_pin.sym} 1160 580 0 1 {name=l44 lab=vss}
-T {integrating cap to the summing node} 1210 620 0 0 0.2 0.2 {}
+T {outer half of the T-switch to the summing node} 1210 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 580 0 0 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 550 0 1 {name=l45 lab=in}
 C {lab_pin.sym} 1640 580 0 0 {name=l46 lab=p2}
-C {lab_pin.sym} 1680 610 0 1 {name=l47 lab=sump}
+C {lab_pin.sym} 1680 610 0 1 {name=l47 lab=tn}
 C {lab_pin.sym} 1680 580 0 1 {name=l48 lab=vss}
 T {matched to MS3} 1730 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -138,12 +140,6 @@ C {lab_pin.sym} 600 900 0 0 {name=l70 lab=p2yb}
 C {lab_pin.sym} 640 930 0 1 {name=l71 lab=refp}
 C {lab_pin.sym} 640 900 0 1 {name=l72 lab=vss}
 T {DAC 2 for y_d = 0} 690 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 900 0 0 {name=ME l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 870 0 1 {name=l73 lab=ip}
-C {lab_pin.sym} 1120 900 0 0 {name=l74 lab=eq}
-C {lab_pin.sym} 1160 930 0 1 {name=l75 lab=in}
-C {lab_pin.sym} 1160 900 0 1 {name=l76 lab=vss}
-T {equalizes the held plates during reset} 1210 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1660 900 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1660 870 0 0 {name=l77 lab=r2p}
 C {lab_pin.sym} 1660 930 0 0 {name=l78 lab=vss}
@@ -172,3 +168,39 @@ C {sg13g2_pr/cap_cpara.sym} 620 1220 0 0 {name=CW7 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 620 1190 0 0 {name=l89 lab=dcl}
 C {lab_pin.sym} 620 1250 0 0 {name=l90 lab=vss}
 T {wiring} 690 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 900 0 0 {name=MS5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 870 0 1 {name=l91 lab=tp}
+C {lab_pin.sym} 1120 900 0 0 {name=l92 lab=p2}
+C {lab_pin.sym} 1160 930 0 1 {name=l93 lab=sumn}
+C {lab_pin.sym} 1160 900 0 1 {name=l94 lab=vss}
+T {inner half of the T-switch, sees no voltage while open} 1210 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1220 0 0 {name=MS6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 1190 0 1 {name=l95 lab=tn}
+C {lab_pin.sym} 1120 1220 0 0 {name=l96 lab=p2}
+C {lab_pin.sym} 1160 1250 0 1 {name=l97 lab=sump}
+C {lab_pin.sym} 1160 1220 0 1 {name=l98 lab=vss}
+T {matched to MS5} 1210 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1220 0 0 {name=MT1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1190 0 1 {name=l99 lab=tp}
+C {lab_pin.sym} 1640 1220 0 0 {name=l100 lab=p1l}
+C {lab_pin.sym} 1680 1250 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1680 1220 0 1 {name=l102 lab=vss}
+T {ties the T midpoint to vss while open} 1730 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1380 0 0 {name=MT2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1350 0 1 {name=l103 lab=tn}
+C {lab_pin.sym} 80 1380 0 0 {name=l104 lab=p1l}
+C {lab_pin.sym} 120 1410 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 120 1380 0 1 {name=l106 lab=vss}
+T {matched to MT1} 170 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1380 0 0 {name=ME1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1350 0 1 {name=l107 lab=ip}
+C {lab_pin.sym} 600 1380 0 0 {name=l108 lab=eq}
+C {lab_pin.sym} 640 1410 0 1 {name=l109 lab=lvl}
+C {lab_pin.sym} 640 1380 0 1 {name=l110 lab=vss}
+T {sets the held plate to the reset level} 690 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1380 0 0 {name=ME2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 1350 0 1 {name=l111 lab=in}
+C {lab_pin.sym} 1120 1380 0 0 {name=l112 lab=eq}
+C {lab_pin.sym} 1160 1410 0 1 {name=l113 lab=lvl}
+C {lab_pin.sym} 1160 1380 0 1 {name=l114 lab=vss}
+T {matched to ME1} 1210 1420 0 0 0.2 0.2 {}

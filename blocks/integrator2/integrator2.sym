@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 230 {}
-T {@symname} -70 235 0 0 0.3 0.3 {}
+B 4 -80 -10 80 270 {}
+T {@symname} -70 275 0 0 0.3 0.3 {}
 T {@name} -70 -30 0 0 0.25 0.25 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=outap dir=in}
@@ -44,17 +44,23 @@ L 4 -100 130 -80 130 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=p2 dir=in}
 T {p2} -75 124 0 0 0.15 0.15 {}
 L 4 -100 150 -80 150 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=p2y dir=in}
-T {p2y} -75 144 0 0 0.15 0.15 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=p2s dir=in}
+T {p2s} -75 144 0 0 0.15 0.15 {}
 L 4 -100 170 -80 170 {}
-B 5 -102.5 167.5 -97.5 172.5 {name=p2yb dir=in}
-T {p2yb} -75 164 0 0 0.15 0.15 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=p2y dir=in}
+T {p2y} -75 164 0 0 0.15 0.15 {}
 L 4 -100 190 -80 190 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=dc dir=in}
-T {dc} -75 184 0 0 0.15 0.15 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=p2yb dir=in}
+T {p2yb} -75 184 0 0 0.15 0.15 {}
 L 4 -100 210 -80 210 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=eq dir=in}
-T {eq} -75 204 0 0 0.15 0.15 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=dc dir=in}
+T {dc} -75 204 0 0 0.15 0.15 {}
+L 4 -100 230 -80 230 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=eq dir=in}
+T {eq} -75 224 0 0 0.15 0.15 {}
+L 4 -100 250 -80 250 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=lvl dir=in}
+T {lvl} -75 244 0 0 0.15 0.15 {}
 L 4 80 90 100 90 {}
 B 5 97.5 87.5 102.5 92.5 {name=vdda dir=inout}
 T {vdda} 75 84 0 1 0.15 0.15 {}

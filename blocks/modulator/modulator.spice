@@ -4,15 +4,15 @@
 
 * wake-up sequencer and bias
 xseq CLK PD en run rst RDY VDDD VSS sequencer
-xbias IBIAS en vbp1 vbp2 VDDA VSS bias
+xbias IBIAS en RDY vbp1 vbp2 vrst VDDA VSS bias
 
 * phases, comparator and y_d
-xpg CLK run rst done y strobe p1 mza ena ena_b p1y p1yb p2 mzb enb enb_b p2y p2yb eq1 eq2 DOUT VDDD VSS phasegen
+xpg CLK run rst done y strobe p1 p1s mza ena ena_b p1y p1yb p2 p2s mzb enb enb_b p2y p2yb eq1 eq2 DOUT VDDD VSS phasegen
 xcmp outbp outbn strobe y done VDDA VDDD VSS comparator
 
 * shared opamp and both integrators
 xop sump sumn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 VDDA VSS opamp_core
-xi1 INP INN VREFP VREFN sump sumn outap outan p1 enb p2 p1y p1yb eq1 VSS integrator1
-xi2 outap outan sump sumn outbp outbn VREFP VREFN p1 ena p2 p2y p2yb enb eq2 VDDA VSS integrator2
+xi1 INP INN VREFP VREFN sump sumn outap outan p1 p1s enb p2 p1y p1yb eq1 vrst VSS integrator1
+xi2 outap outan sump sumn outbp outbn VREFP VREFN p1 ena p2 p2s p2y p2yb enb eq2 vrst VDDA VSS integrator2
 
 .ends modulator

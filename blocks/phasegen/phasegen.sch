@@ -12,22 +12,24 @@ C {ipin.sym} -300 90 0 0 {name=p4 lab=done}
 C {ipin.sym} -300 120 0 0 {name=p5 lab=y}
 C {opin.sym} -300 150 0 0 {name=p6 lab=strobe}
 C {opin.sym} -300 180 0 0 {name=p7 lab=p1}
-C {opin.sym} -300 210 0 0 {name=p8 lab=mza}
-C {opin.sym} -300 240 0 0 {name=p9 lab=ena}
-C {opin.sym} -300 270 0 0 {name=p10 lab=ena_b}
-C {opin.sym} -300 300 0 0 {name=p11 lab=p1y}
-C {opin.sym} -300 330 0 0 {name=p12 lab=p1yb}
-C {opin.sym} -300 360 0 0 {name=p13 lab=p2}
-C {opin.sym} -300 390 0 0 {name=p14 lab=mzb}
-C {opin.sym} -300 420 0 0 {name=p15 lab=enb}
-C {opin.sym} -300 450 0 0 {name=p16 lab=enb_b}
-C {opin.sym} -300 480 0 0 {name=p17 lab=p2y}
-C {opin.sym} -300 510 0 0 {name=p18 lab=p2yb}
-C {opin.sym} -300 540 0 0 {name=p19 lab=eq1}
-C {opin.sym} -300 570 0 0 {name=p20 lab=eq2}
-C {opin.sym} -300 600 0 0 {name=p21 lab=yd}
-C {iopin.sym} -300 630 0 0 {name=p22 lab=vdd}
-C {iopin.sym} -300 660 0 0 {name=p23 lab=vss}
+C {opin.sym} -300 210 0 0 {name=p8 lab=p1s}
+C {opin.sym} -300 240 0 0 {name=p9 lab=mza}
+C {opin.sym} -300 270 0 0 {name=p10 lab=ena}
+C {opin.sym} -300 300 0 0 {name=p11 lab=ena_b}
+C {opin.sym} -300 330 0 0 {name=p12 lab=p1y}
+C {opin.sym} -300 360 0 0 {name=p13 lab=p1yb}
+C {opin.sym} -300 390 0 0 {name=p14 lab=p2}
+C {opin.sym} -300 420 0 0 {name=p15 lab=p2s}
+C {opin.sym} -300 450 0 0 {name=p16 lab=mzb}
+C {opin.sym} -300 480 0 0 {name=p17 lab=enb}
+C {opin.sym} -300 510 0 0 {name=p18 lab=enb_b}
+C {opin.sym} -300 540 0 0 {name=p19 lab=p2y}
+C {opin.sym} -300 570 0 0 {name=p20 lab=p2yb}
+C {opin.sym} -300 600 0 0 {name=p21 lab=eq1}
+C {opin.sym} -300 630 0 0 {name=p22 lab=eq2}
+C {opin.sym} -300 660 0 0 {name=p23 lab=yd}
+C {iopin.sym} -300 690 0 0 {name=p24 lab=vdd}
+C {iopin.sym} -300 720 0 0 {name=p25 lab=vss}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 100 100 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 40 80 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 40 120 0 0 {name=l2 lab=run}
@@ -149,3 +151,13 @@ C {sg13g2_pr/cap_cpara.sym} 620 1060 0 0 {name=CW6 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 620 1030 0 0 {name=l68 lab=yd}
 C {lab_pin.sym} 620 1090 0 0 {name=l69 lab=vss}
 T {wiring to the output pin} 690 1100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 1140 1060 0 0 {name=x21 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1080 1040 0 0 {name=l70 lab=rst}
+C {lab_pin.sym} 1080 1080 0 0 {name=l71 lab=p1}
+C {lab_pin.sym} 1200 1060 0 1 {name=l72 lab=p1s}
+T {integrator 1 takes no charge packet during reset} 1250 1100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 1660 1060 0 0 {name=x22 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1600 1040 0 0 {name=l73 lab=rst}
+C {lab_pin.sym} 1600 1080 0 0 {name=l74 lab=p2}
+C {lab_pin.sym} 1720 1060 0 1 {name=l75 lab=p2s}
+T {integrator 2 takes no charge packet during reset} 1770 1100 0 0 0.2 0.2 {}
