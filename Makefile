@@ -41,12 +41,14 @@ build/benches/clock.inc: benches/clock_pwl.py
 	$(PYTHON) benches/clock_pwl.py $@ --cycles 270
 
 include rtl/rtl.mk
+include layout/layout.mk
+include benches/opamp/opamp.mk
 
 test: packages
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration whole, then show what is still open
-signoff: netlists packages
+signoff: netlists packages layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 	@$(MAKE) --no-print-directory pending
 

@@ -51,14 +51,6 @@ C {lab_pin.sym} 1120 260 0 0 {name=l20 lab=en}
 C {lab_pin.sym} 1160 290 0 1 {name=l21 lab=ctl}
 C {lab_pin.sym} 1160 260 0 1 {name=l22 lab=vdda}
 T {pmos half passes vbp2 near vdda} 1210 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1660 260 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1660 230 0 0 {name=l23 lab=ctl}
-C {lab_pin.sym} 1660 290 0 0 {name=l24 lab=vss}
-T {control node wiring} 1730 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 420 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 390 0 0 {name=l25 lab=drv}
-C {lab_pin.sym} 100 450 0 0 {name=l26 lab=vss}
-T {drive wiring} 170 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 420 0 0 {name=MR l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 450 0 1 {name=l27 lab=sp}
 C {lab_pin.sym} 600 420 0 0 {name=l28 lab=vbp2}

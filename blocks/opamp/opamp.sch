@@ -40,25 +40,25 @@ C {lab_pin.sym} 1120 100 0 0 {name=l10 lab=vinn}
 C {lab_pin.sym} 1160 130 0 1 {name=l11 lab=o1n}
 C {lab_pin.sym} 1160 100 0 1 {name=l12 lab=vdda}
 T {matched to M1} 1210 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 100 0 0 {name=M3 l=3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 100 0 0 {name=M3 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 70 0 1 {name=l13 lab=o1p}
 C {lab_pin.sym} 1640 100 0 0 {name=l14 lab=o1p}
 C {lab_pin.sym} 1680 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1680 100 0 1 {name=l16 lab=vss}
-T {diode half of the load sets the output CM} 1730 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=M4 l=3u w=0.675u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode half of the load sets the output CM, area for mismatch} 1730 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=M4 l=4u w=1.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l17 lab=o1p}
 C {lab_pin.sym} 80 260 0 0 {name=l18 lab=o1n}
 C {lab_pin.sym} 120 290 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 260 0 1 {name=l20 lab=vss}
 T {cross half at 0.9 of the diode for gain} 170 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M5 l=3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M5 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l21 lab=o1n}
 C {lab_pin.sym} 600 260 0 0 {name=l22 lab=o1n}
 C {lab_pin.sym} 640 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 640 260 0 1 {name=l24 lab=vss}
 T {matched to M3} 690 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=M6 l=3u w=0.675u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=M6 l=4u w=1.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 230 0 1 {name=l25 lab=o1n}
 C {lab_pin.sym} 1120 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 1160 290 0 1 {name=l27 lab=vss}
@@ -88,13 +88,13 @@ C {lab_pin.sym} 1120 420 0 0 {name=l42 lab=ena_b}
 C {lab_pin.sym} 1160 450 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1160 420 0 1 {name=l44 lab=vss}
 T {matched to MHA1} 1210 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MDA1 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MDA1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 390 0 1 {name=l45 lab=outap}
 C {lab_pin.sym} 1640 420 0 0 {name=l46 lab=gap}
 C {lab_pin.sym} 1680 450 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1680 420 0 1 {name=l48 lab=vss}
-T {1.4x the load width for 250 nA, same L} 1730 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MDA2 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirrors the loads at up to 5/3 of a first-stage side, same L} 1730 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MDA2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l49 lab=outan}
 C {lab_pin.sym} 80 580 0 0 {name=l50 lab=gan}
 C {lab_pin.sym} 120 610 0 1 {name=l51 lab=vss}
@@ -112,23 +112,23 @@ C {lab_pin.sym} 1120 580 0 0 {name=l58 lab=ctla}
 C {lab_pin.sym} 1160 610 0 1 {name=l59 lab=outan}
 C {lab_pin.sym} 1160 580 0 1 {name=l60 lab=vdda}
 T {matched to MLA1} 1210 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 580 0 0 {name=MZA1 l=11u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 580 0 0 {name=MZA1 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 550 0 1 {name=l61 lab=o1p}
 C {lab_pin.sym} 1640 580 0 0 {name=l62 lab=mza}
 C {lab_pin.sym} 1680 610 0 1 {name=l63 lab=zap}
 C {lab_pin.sym} 1680 580 0 1 {name=l64 lab=vss}
 T {nulling resistor about 1/gm2 and series switch} 1730 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MZA2 l=11u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=MZA2 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 710 0 1 {name=l65 lab=o1n}
 C {lab_pin.sym} 80 740 0 0 {name=l66 lab=mza}
 C {lab_pin.sym} 120 770 0 1 {name=l67 lab=zan}
 C {lab_pin.sym} 120 740 0 1 {name=l68 lab=vss}
 T {matched to MZA1} 170 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 740 0 0 {name=CMA1[3:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 740 0 0 {name=CMA1[5:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 710 0 0 {name=l69 lab=zap}
 C {lab_pin.sym} 620 770 0 0 {name=l70 lab=outap}
-T {0.25 pF Miller capacitor, about 60 deg with integrator 1 at ff} 690 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 740 0 0 {name=CMA2[3:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
+T {0.375 pF Miller capacitor for integrator 1 and C_S2} 690 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 740 0 0 {name=CMA2[5:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 710 0 0 {name=l71 lab=zan}
 C {lab_pin.sym} 1140 770 0 0 {name=l72 lab=outan}
 T {matched to CMA1} 1210 780 0 0 0.2 0.2 {}
@@ -156,13 +156,13 @@ C {lab_pin.sym} 1120 900 0 0 {name=l86 lab=enb_b}
 C {lab_pin.sym} 1160 930 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1160 900 0 1 {name=l88 lab=vss}
 T {matched to MHB1} 1210 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 900 0 0 {name=MDB1 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 900 0 0 {name=MDB1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 870 0 1 {name=l89 lab=outbp}
 C {lab_pin.sym} 1640 900 0 0 {name=l90 lab=gbp}
 C {lab_pin.sym} 1680 930 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1680 900 0 1 {name=l92 lab=vss}
 T {same as pair A} 1730 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MDB2 l=3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MDB2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1030 0 1 {name=l93 lab=outbn}
 C {lab_pin.sym} 80 1060 0 0 {name=l94 lab=gbn}
 C {lab_pin.sym} 120 1090 0 1 {name=l95 lab=vss}
@@ -180,13 +180,13 @@ C {lab_pin.sym} 1120 1060 0 0 {name=l102 lab=ctlb}
 C {lab_pin.sym} 1160 1090 0 1 {name=l103 lab=outbn}
 C {lab_pin.sym} 1160 1060 0 1 {name=l104 lab=vdda}
 T {matched to MLB1} 1210 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1060 0 0 {name=MZB1 l=11u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1060 0 0 {name=MZB1 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 1030 0 1 {name=l105 lab=o1p}
 C {lab_pin.sym} 1640 1060 0 0 {name=l106 lab=mzb}
 C {lab_pin.sym} 1680 1090 0 1 {name=l107 lab=zbp}
 C {lab_pin.sym} 1680 1060 0 1 {name=l108 lab=vss}
 T {same as pair A} 1730 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=MZB2 l=11u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1220 0 0 {name=MZB2 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1190 0 1 {name=l109 lab=o1n}
 C {lab_pin.sym} 80 1220 0 0 {name=l110 lab=mzb}
 C {lab_pin.sym} 120 1250 0 1 {name=l111 lab=zbn}
@@ -195,36 +195,8 @@ T {matched to MZB1} 170 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 1220 0 0 {name=CMB1[3:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1190 0 0 {name=l113 lab=zbp}
 C {lab_pin.sym} 620 1250 0 0 {name=l114 lab=outbp}
-T {0.25 pF, same as pair A} 690 1260 0 0 0.2 0.2 {}
+T {0.25 pF, integrator 2 is the lighter load} 690 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 1220 0 0 {name=CMB2[3:0] model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 1190 0 0 {name=l115 lab=zbn}
 C {lab_pin.sym} 1140 1250 0 0 {name=l116 lab=outbn}
 T {matched to CMB1} 1210 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1660 1220 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1660 1190 0 0 {name=l117 lab=o1p}
-C {lab_pin.sym} 1660 1250 0 0 {name=l118 lab=vss}
-T {first-stage output wiring} 1730 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1380 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 1350 0 0 {name=l119 lab=o1n}
-C {lab_pin.sym} 100 1410 0 0 {name=l120 lab=vss}
-T {first-stage output wiring} 170 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1380 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 620 1350 0 0 {name=l121 lab=tail}
-C {lab_pin.sym} 620 1410 0 0 {name=l122 lab=vss}
-T {tail wiring} 690 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1380 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1140 1350 0 0 {name=l123 lab=outap}
-C {lab_pin.sym} 1140 1410 0 0 {name=l124 lab=vss}
-T {output wiring to integrators} 1210 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1660 1380 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1660 1350 0 0 {name=l125 lab=outan}
-C {lab_pin.sym} 1660 1410 0 0 {name=l126 lab=vss}
-T {output wiring to integrators} 1730 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1540 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 1510 0 0 {name=l127 lab=outbp}
-C {lab_pin.sym} 100 1570 0 0 {name=l128 lab=vss}
-T {output wiring to comparator} 170 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1540 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 620 1510 0 0 {name=l129 lab=outbn}
-C {lab_pin.sym} 620 1570 0 0 {name=l130 lab=vss}
-T {output wiring to comparator} 690 1580 0 0 0.2 0.2 {}
