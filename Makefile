@@ -43,6 +43,7 @@ build/benches/clock.inc: benches/clock_pwl.py
 include rtl/rtl.mk
 include layout/layout.mk
 include benches/opamp/opamp.mk
+include benches/runs.mk
 
 test: packages
 	$(PYTHON) -m pytest -v tests

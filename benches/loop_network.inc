@@ -1,6 +1,5 @@
-* Shared opamp network for the loop, common-mode and offset benches
-* The opamp_core netlist is instantiated as its opamp and two CMFBs so that the
-* control nodes get the bench's DC paths and the common-mode loop can be broken.
+* Shared network of the loop, common-mode and offset benches
+* The deck adds the opamp: loop_core.inc (the drawn core) or loop_split.inc.
 * supplies and bias
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -33,15 +32,6 @@ vp2yb p2yb 0 0
 veq eq 0 0
 vstrobe strobe 0 0
 
-* device under test
-xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp
-xcma outap outan ctla_f ena ena_b vbp2 vdda 0 cmfb
-xcmb outbp outbn ctlb_f enb enb_b vbp2 vdda 0 cmfb
-
-* common-mode loop break between each CMFB and its load gates
-vbka ctla ctla_f dc 0 ac 0
-vbkb ctlb ctlb_f dc 0 ac 0
-
 * integrators and comparator as loads
 xi1 inp inn refp refn sump sumn outap outan p1 p1 enb p2 p1y p1yb eq vrst 0 integrator1
 xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2 p2y p2yb enb eq vrst vdda 0 integrator2
@@ -52,9 +42,10 @@ vtp vinp sump dc 0 ac 0.5
 vtn vinn sumn dc 0 ac -0.5
 
 * DC paths of the bench: 1 kH and 1 MOhm with the vdda/2 level shift of the
-* integrating caps, because the input pair's gate leakage (about 0.4 nA) would
-* lift the summing nodes through any resistor slow enough; 1 GOhm from the
-* outputs to each control node. Both are over 1000 times slower than the loop.
+* integrating caps, because the input pair's gate current would lift the
+* summing nodes through any resistor slow enough. The opamp include adds
+* 1 GOhm from the outputs to each control node. Both are over 1000 times
+* slower than the loop.
 vlap outap fap 0
 lfap fap gap 1k
 rfap gap sumn 1meg
@@ -67,12 +58,3 @@ rfbp gbp sumn 1e15
 vlbn outbn fbn 0
 lfbn fbn gbn 1k
 rfbn gbn sump 1e15
-vcap outap cap 0
-rcap cap ctla_f 1g
-vcan outan can 0
-rcan can ctla_f 1g
-vcbp outbp cbp 0
-rcbp cbp ctlb_f 1e15
-vcbn outbn cbn 0
-rcbn cbn ctlb_f 1e15
-

@@ -4,6 +4,12 @@ Common-mode loop gain of each output pair with its dynamic CMFB
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/loop_network.inc
+.include $ROOT/benches/loop_split.inc
+
+* The drawn core joins each CMFB output to its load gates in one net, where no
+* source can break the loop, so this bench reads the schematic cells.
+.include $ROOT/build/blocks/opamp.spice
+.include $ROOT/build/blocks/cmfb.spice
 
 .control
 * pair A: level shifts from the bias found by a first operating point

@@ -3,6 +3,7 @@ Differential loop gain of each output pair with its integrator
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .include $ROOT/benches/loop_network.inc
+.include $ROOT/benches/loop_core.inc
 
 .control
 * pair A: level shifts from the bias found by a first operating point

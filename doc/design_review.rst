@@ -23,8 +23,8 @@ of a later reading of the plan.
      - Each Miller branch runs through its nulling device (MZA, MZB), which is also the series
        switch. It opens with the early phase and closes one delay cell after its pair is on. The off
        pair's driver gates are held at VSS (MHA, MHB).
-     - ``phase_margin_a`` and ``phase_margin_b`` with the other pair in its off state, and the planted
-       fault ``off_pair_miller_closed``, which must fail ``phase_margin_a``.
+     - ``phase_margin_a`` and ``phase_margin_b`` with the other pair in its off state. The planted
+       fault is now ``miller_phases_swapped`` (see L6).
    * - R2
      - DAC 2 followed the comparator directly, so a changed decision moved charge into integrator 2
        while C_DAC2 was still on its summing node.
@@ -113,44 +113,58 @@ of a later reading of the plan.
        step in the first phase 2 after power-down. The summing nodes sit near -158 mV in the first
        cycle after RDY at typical, so the off summing switches get gate drive.
      - high
-     - Still to come with the corners: the reset leaves each C_I at its zero-signal charge and
-       C_DC2's drive holds a level that makes its first step cancel.
-     - A row on the lowest summing-node voltage, printed by ``settling`` and ``dc_sweep``, comes
-       with the fix.
+     - In power-down and in each off phase of the reset, the summing-side plates of each C_I are
+       tied to a level just above VDDA/2 from a divider in the bias block that runs only until RDY,
+       so each C_I holds its zero-signal charge. The charge packets of both integrators, C_DC2's
+       included, are gated off until RDY (see the note on the summing nodes after the reset).
+     - The project rows ``summing_floor`` (``settling``) and ``summing_floor_conversion``
+       (``dc_sweep``) at every corner.
    * - L2
      - The settling creep is leakage of the off summing switches of the other integrator into the
        active summing node, about 3 nA per switch at ff_1p32V_70C once its source sits below VSS.
      - high
-     - Still to come: L1, then summing switches that leak nothing that matters into the active
-       summing node at ff_1p32V_70C.
+     - L1, and each summing switch of a C_I is a T-switch whose midpoint is tied to VSS while it is
+       open, so the held plate leaks into VSS and not into the active summing node. The input pair's
+       gate current was measured at 22 pA (typical) and 82 pA (ff_1p32V_70C) and the note on gate
+       leakage corrected.
      - ``settling_a``, ``settling_b`` and their mismatch rows, and ``conversion`` at
        ff_1p32V_70C.
    * - L3
      - At pair A's first turn-on after power-down the CMFB level drive lifts its control node above
        VDDA while the outputs are still at VDDA, so the refresh device conducts backwards.
      - high
-     - Still to come: the level drive steps only once the outputs have left VDDA.
-     - ``wakeup_cm_a`` at every corner.
+     - The level drive takes its pull-up current through one load unit, so it ramps while the
+       drivers pull the outputs down and the control node stays more than 0.1 V below VDDA.
+     - ``wakeup_cm_a`` at every corner, and the project row ``cmfb_headroom`` (every control node of
+       both modulators of the wake-up bench).
    * - L4
      - ``wakeup_bias`` samples the bias monitor inside the kick of a clock edge, and its reference is
        not shown to be final.
      - medium
-     - Still to come: samples 5 ns before the edge, a reference shown final, vbp1 decoupled.
-     - ``wakeup_bias`` at every corner.
+     - vbp1 has 0.25 pF to VDDA, the bench samples 5 ns before the rising edge at ready and 20
+       cycles later, and it prints the drift between 20 and 40 cycles after ready.
+     - ``wakeup_bias`` at every corner and the project row ``bias_reference_final`` (at most
+       0.2 %).
    * - L5
      - The cross-coupled first-stage load at 0.9 of its diode makes about one mismatch sample in ten
        bistable.
      - medium
-     - Still to come: a load ratio with which no sample of a 200-sample run at ss_1p08V_0C is
-       bistable.
-     - ``phase_margin_a_mismatch``, ``settling_a_mismatch`` and ``offset``.
+     - The kit's mismatch gave no bistable sample in 200 at ss_1p08V_0C even with the first sizes
+       (loop gain of the cross-coupled pair at most 0.91). The loads were enlarged to 1.2/4 and
+       1.08/4 um at the same ratio for more margin (at most 0.90, 5.2 sigma from 1), and
+       ``make first-stage-mismatch`` records the run in the documentation.
+     - ``phase_margin_a_mismatch``, ``settling_a_mismatch``, ``offset``, and the first-stage
+       mismatch run outside CI.
    * - L6
      - The Miller capacitors were cut so that the planted R1 fault would fail a row, and pair A's
        margin at ff_1p32V_70C fell to 59 degrees with most of the first-stage wire budget missing.
      - high
-     - Still to come: the margin restored to 60 degrees with the whole wire budget, and a fault that
-       fails a row of the restored design.
-     - ``phase_margin_a`` and ``phase_margin_b`` at every corner, and the new fault.
+     - Pair A's Miller capacitor is 0.375 pF again with 16 um nulling devices, checked with the whole
+       80 fF wire budget on the schematic and then on the extracted core. The planted fault is now
+       the Miller switch phases of the two pairs exchanged. The R1 case costs about 5 degrees and
+       no longer fails a row, which the note on the Miller fault records.
+     - ``phase_margin_a`` and ``phase_margin_b`` at every corner with pair B in its real off
+       state, and the fault ``miller_phases_swapped``.
    * - L7
      - Whole-circuit transients stopped with 'timestep too small' at a rising clock edge, about
        once a millisecond, and the bench runner's retries hid it.

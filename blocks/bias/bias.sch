@@ -101,12 +101,12 @@ C {sg13g2_pr/cap_cmim.sym} 1660 580 0 0 {name=CD[3:0] model=cap_cmim w=6.4e-6 l=
 C {lab_pin.sym} 1660 550 0 0 {name=l55 lab=vbp1}
 C {lab_pin.sym} 1660 610 0 0 {name=l56 lab=vdda}
 T {holds the tail gate against the clock kick} 1730 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 740 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 740 0 0 {name=MR1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 770 0 1 {name=l57 lab=ra}
 C {lab_pin.sym} 80 740 0 0 {name=l58 lab=en_b}
 C {lab_pin.sym} 120 710 0 1 {name=l59 lab=vdda}
 C {lab_pin.sym} 120 740 0 1 {name=l60 lab=vdda}
-T {reset level on while enabled} 170 780 0 0 0.2 0.2 {}
+T {reset level on while enabled, long for low leakage in power-down} 170 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 740 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 770 0 1 {name=l61 lab=rb}
 C {lab_pin.sym} 600 740 0 0 {name=l62 lab=rdy}

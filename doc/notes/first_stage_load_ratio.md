@@ -18,7 +18,7 @@ at ss_1p08V_0C is still below the 66 dB target.
 | 1.2/4 and 1.05/4 um | 0.652 | 0.0752 | 5.7 sigma | 0.821 | 19.1 dB |
 
 Each row is 200 samples at ss_1p08V_0C with none bistable. The present sizes are recorded in
-doc/first_stage_mismatch.rst. The other two rows were run with the same testbench on scratch netlists
+the first-stage mismatch record. The other two rows were run with the same testbench on scratch netlists
 of the first-cut bias and integrators, which set only the tail current here. A ratio of 0.875 gains
 half a sigma for 1.4 dB of gain, so it is kept in reserve for the case where the drawn layout adds
 systematic mismatch between the loads.

@@ -15,7 +15,7 @@ Fix: pair A's Miller capacitor goes back to 0.375 pF (six units), and every null
 0.15/16 um, which moves its zero closer to the output pole at ff_1p32V_70C. Longer devices raise the
 crossover at ss_1p08V_0C through the zero and lose margin there (75 degrees at 22 um against 86 at
 16 um with the same capacitor, in scratch runs of the same bench). Pair B keeps 0.25 pF. The
-first-stage loads grew for mismatch (see doc/first_stage_mismatch.rst), so the drivers follow them at
+first-stage loads grew for mismatch (see the first-stage mismatch record), so the drivers follow them at
 the same L.
 
 | Device | First cut | Now |
