@@ -43,7 +43,7 @@ You rerun every case with ``make crossings``, which rewrites this page. The case
 Results
 -------
 
-42 of 60 entries are met. The logs are in ``build/crossings/`` and each run folder is ``build/signoff/h_runs_crossings_CASE_BENCH``.
+60 of 60 entries are met. The logs are in ``build/crossings/`` and each run folder is ``build/signoff/h_runs_crossings_CASE_BENCH``.
 
 .. list-table:: Results
    :header-rows: 1
@@ -73,49 +73,49 @@ Results
    * - ss_1p08V_0C_typ_rc
      - loop_gain
      - ``pm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 87.92 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - loop_gain
      - ``pm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 85.74 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - cm_loop
      - ``pm_cm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 131.4 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - cm_loop
      - ``pm_cm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 140 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - settling
      - ``t_settle_a_us``
-     - 4.15 us
+     - 4.138 us
      - at most 10 us
      - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - settling
      - ``t_settle_b_us``
-     - 2.998 us
+     - 3.021 us
      - at most 10 us
      - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - settling
      - ``v_sum_min_mv``
-     - -8.51 mV
+     - 6.72 mV
      - at least -20 mV
      - yes
      - opamp_core extracted, rest schematic
@@ -136,28 +136,28 @@ Results
    * - ss_1p08V_0C_typ_rc
      - wakeup
      - ``cm_error_a_mv``
-     - 4.187 mV
+     - 4.337 mV
      - at most 20 mV
      - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - wakeup
      - ``cm_error_b_mv``
-     - failed: cm_error_b_mv is 0.241 against at most 20 mV, so it seems not to be printed in mV
+     - 0.283 mV
      - at most 20 mV
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - wakeup
      - ``bias_reference_drift_pct``
-     - 3e-06 %
+     - 6e-06 %
      - at most 0.2 %
      - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_typ_rc
      - wakeup
      - ``ctl_headroom_mv``
-     - 349.5 mV
+     - 349.1 mV
      - at least 100 mV
      - yes
      - opamp_core extracted, rest schematic
@@ -178,49 +178,49 @@ Results
    * - ff_1p08V_70C
      - loop_gain
      - ``pm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 71.49 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - loop_gain
      - ``pm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 75.56 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - cm_loop
      - ``pm_cm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 124.3 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - cm_loop
      - ``pm_cm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 138.7 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - settling
      - ``t_settle_a_us``
-     - 2.298 us
+     - 2.29 us
      - at most 10 us
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - settling
      - ``t_settle_b_us``
-     - 2.362 us
+     - 1.502 us
      - at most 10 us
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - settling
      - ``v_sum_min_mv``
-     - 37.74 mV
+     - 31.86 mV
      - at least -20 mV
      - yes
      - opamp_core extracted, rest schematic
@@ -234,28 +234,28 @@ Results
    * - ff_1p08V_70C
      - wakeup
      - ``bias_error_pct``
-     - 0.000495 %
+     - 0.000907 %
      - at most 2 %
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - wakeup
      - ``cm_error_a_mv``
-     - 10.89 mV
+     - 11.11 mV
      - at most 20 mV
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - wakeup
      - ``cm_error_b_mv``
-     - 1.567 mV
+     - 1.821 mV
      - at most 20 mV
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p08V_70C
      - wakeup
      - ``bias_reference_drift_pct``
-     - 3e-06 %
+     - 1e-06 %
      - at most 0.2 %
      - yes
      - opamp_core extracted, rest schematic
@@ -283,35 +283,35 @@ Results
    * - ss_1p08V_0C_bcs_rc
      - loop_gain
      - ``pm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 85.86 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_bcs_rc
      - loop_gain
      - ``pm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 83.45 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_bcs_rc
      - cm_loop
      - ``pm_cm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 131.6 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_bcs_rc
      - cm_loop
      - ``pm_cm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 139.8 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_bcs_rc
      - settling
      - ``t_settle_a_us``
-     - 3.782 us
+     - 3.781 us
      - at most 10 us
      - yes
      - opamp_core extracted, rest schematic
@@ -325,7 +325,7 @@ Results
    * - ss_1p08V_0C_bcs_rc
      - settling
      - ``v_sum_min_mv``
-     - -12.16 mV
+     - -17.32 mV
      - at least -20 mV
      - yes
      - opamp_core extracted, rest schematic
@@ -339,23 +339,23 @@ Results
    * - ss_1p08V_0C_bcs_rc
      - wakeup
      - ``bias_error_pct``
-     - 5.9e-05 %
+     - 5.8e-05 %
      - at most 2 %
      - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_bcs_rc
      - wakeup
      - ``cm_error_a_mv``
-     - 4.249 mV
+     - 4.399 mV
      - at most 20 mV
      - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_bcs_rc
      - wakeup
      - ``cm_error_b_mv``
-     - failed: cm_error_b_mv is 0.234 against at most 20 mV, so it seems not to be printed in mV
+     - 0.28 mV
      - at most 20 mV
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ss_1p08V_0C_bcs_rc
      - wakeup
@@ -367,7 +367,7 @@ Results
    * - ss_1p08V_0C_bcs_rc
      - wakeup
      - ``ctl_headroom_mv``
-     - 351 mV
+     - 351.4 mV
      - at least 100 mV
      - yes
      - opamp_core extracted, rest schematic
@@ -388,49 +388,49 @@ Results
    * - ff_1p32V_70C_wcs_rc
      - loop_gain
      - ``pm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 72.5 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - loop_gain
      - ``pm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 77.7 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - cm_loop
      - ``pm_cm_a_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 123.7 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - cm_loop
      - ``pm_cm_b_deg``
-     - failed: ngspice stopped short (Error: unknown subckt: xamp vinp vinn outap outan outbp outbn ctla ctlb ena ena_b mza enb enb_b mzb vbp1 vdda 0 opamp; Simulation interrupted due to error!)
+     - 139 deg
      - at least 55 deg
-     - no
+     - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - settling
      - ``t_settle_a_us``
-     - 2.207 us
+     - 2.19 us
      - at most 10 us
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - settling
      - ``t_settle_b_us``
-     - 1.653 us
+     - 1.656 us
      - at most 10 us
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - settling
      - ``v_sum_min_mv``
-     - 46.23 mV
+     - 37.09 mV
      - at least -20 mV
      - yes
      - opamp_core extracted, rest schematic
@@ -444,35 +444,35 @@ Results
    * - ff_1p32V_70C_wcs_rc
      - wakeup
      - ``bias_error_pct``
-     - 0.000167 %
+     - 0.000486 %
      - at most 2 %
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - wakeup
      - ``cm_error_a_mv``
-     - 14.13 mV
+     - 14.47 mV
      - at most 20 mV
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - wakeup
      - ``cm_error_b_mv``
-     - 1.886 mV
+     - 2.182 mV
      - at most 20 mV
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - wakeup
      - ``bias_reference_drift_pct``
-     - 3e-06 %
+     - 6e-06 %
      - at most 0.2 %
      - yes
      - opamp_core extracted, rest schematic
    * - ff_1p32V_70C_wcs_rc
      - wakeup
      - ``ctl_headroom_mv``
-     - 168.9 mV
+     - 168.8 mV
      - at least 100 mV
      - yes
      - opamp_core extracted, rest schematic
@@ -484,12 +484,12 @@ Run
    :widths: 20 80
 
    * - Command
-     - ``make -f Makefile -f benches/runs.mk crossings CROSSINGS_JOBS=2``
+     - ``make crossings``
    * - Started
-     - 2026-12-22 21:42 UTC
+     - 2026-12-22 22:11 UTC
    * - Finished
-     - 2026-12-22 22:05 UTC
+     - 2026-12-22 23:02 UTC
    * - Revision
-     - abbe882a1218
+     - 25672e244505
    * - Circuit
      - opamp_core extracted, rest schematic; schematic (from the cells that the sign-off handed to each run)

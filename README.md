@@ -46,45 +46,69 @@ the branch while its pair is off.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, with the kit's junction
-areas and estimated wire loads), none from a layout, and all from the sign-off run of this revision
-(`signoff run signoff/modulator.toml`, 2026-12-22). The model rows are still to come.
+The figures below come from the sign-off run of this revision (`signoff run signoff/modulator.toml`,
+2026-12-22). Every modulator bench simulates opamp_core as extracted from its drawn layout
+(capacitance only) and every other block from its schematic (leaf cells netlisted by xschem, with the
+kit's junction areas and estimated wire loads). The source column says which. The common-mode loop
+bench is the one exception: its loop break needs the net between each CMFB and its load gates, which
+the drawn core joins, so it reads the opamp and CMFB schematics. The model rows are still to come.
 
-| Figure | Limit | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_70C |
-|---|---|---|---|---|---|
-| DC conversion error, 0.3 of full scale, sinc2 mean of 256 cycles | at most 1 %FS | 0.020 %FS | 0.068 %FS | 0.056 %FS | 0.068 %FS |
-| DC conversion error at typical, levels -0.7, -0.3, 0, 0.3, 0.7 | at most 1 %FS | 0.054, 0.007, 0.024, 0.020, 0.078 %FS | | | |
-| Largest step of the held v2 at a decision | none | 7.4 mV (at 0.7) | 17.4 mV | 7.7 mV | 0.8 mV |
-| Phase margin, pair A with integrator 1 | at least 55 deg | 64.9 deg | 85.7 deg | 79.1 deg | 58.9 deg |
-| Phase margin, pair B with integrator 2 | at least 55 deg | 83.9 deg | 96.8 deg | 94.7 deg | 78.3 deg |
-| Phase margin over 20 mismatch samples, pair A / pair B | at least 55 deg | 60.0 / 80.2 deg (worst) | | | |
-| Common-mode phase margin, pair A / pair B | at least 55 deg | 111 / 126 deg | 118 / 129 deg | 115 / 128 deg | 110 / 124 deg |
-| Settling to 0.1 %, pair A | at most 10 us | 2.21 us | 1.89 us | 1.90 us | 9.30 us |
-| Settling to 0.1 %, pair B | at most 10 us | 0.96 us | 1.02 us | 1.02 us | does not settle (creep) |
-| Settling over 20 mismatch samples, pair A | at most 10 us | 9 of 20 creep and give no value, worst settled 14.0 us | | | |
-| Common mode at the end of the on phase, pair A / pair B | design target 50 mV | 5.0 / 6.2 mV | 3.3 / 2.7 mV | 2.3 / 1.6 mV | 14.0 mV / not measured |
-| Release of power-down to RDY, worst alignment | at most 125 us | 93.25 us | 93.25 us | 93.25 us | 93.25 us |
-| Bias error at RDY | at most 2 % | 3.51 % | 1.66 % | 1.38 % | 1.07 % |
-| Common-mode error at RDY, pair A / pair B | at most 20 mV | 34.2 / 1.5 mV | 19.7 / 0.9 mV | 20.8 / 1.0 mV | 44.0 / 2.7 mV |
-| Running power, all supplies, reference and IBIAS | at most 3 uW (stretch 1.5 uW) | 1.75 uW | | | |
-| Power-down current on VDDA | at most 50 nA | | | | 41.9 nA |
-| Logic leakage on VDDD in power-down (reported) | none | | | | 147 nA |
-| Input offset, 3 sigma over 30 samples (reported) | none | 7.3 mV | | | |
-| Comparator decision for 1 mV, strobe to done | at most 20 ns (project row) | 1.20 ns | 4.59 ns | 2.86 ns | 0.63 ns |
+| Figure | Limit | Source | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_70C |
+|---|---|---|---|---|---|---|
+| DC conversion error, 0.3 of full scale, sinc2 mean of 256 cycles | at most 1 %FS | extracted core | 0.020 %FS | 0.032 %FS | 0.020 %FS | 0.129 %FS |
+| DC conversion error at typical, levels -0.7, -0.3, 0, 0.3, 0.7 | at most 1 %FS | extracted core | 0.115, 0.056, 0.000, 0.020, 0.115 %FS | | | |
+| Lowest summing node at a phase end from RDY on, 0.3 of full scale | at least -20 mV (project row) | extracted core | 2.07 mV | 1.77 mV | 1.91 mV | 0.01 mV |
+| Largest step of the held v2 at a decision | none | extracted core | 2.8 mV | 8.6 mV | 3.3 mV | 0.8 mV |
+| Phase margin, pair A with integrator 1 | at least 55 deg | extracted core | 74.8 deg | 89.7 deg | 83.9 deg | 69.9 deg |
+| Phase margin, pair B with integrator 2 | at least 55 deg | extracted core | 79.4 deg | 87.8 deg | 85.7 deg | 74.6 deg |
+| Phase margin over 20 mismatch samples, pair A / pair B (worst) | at least 55 deg | extracted core | 71.1 / 76.1 deg | | | |
+| Common-mode phase margin, pair A / pair B | at least 55 deg | schematic | 126 / 140 deg | 131 / 140 deg | 128 / 139 deg | 124 / 139 deg |
+| Settling to 0.1 %, pair A | at most 10 us | extracted core | 2.25 us | 4.51 us | 4.09 us | 1.93 us |
+| Settling to 0.1 %, pair B | at most 10 us | extracted core | 1.56 us | 3.24 us | 3.05 us | 1.37 us |
+| Settling over 20 mismatch samples, pair A / pair B (worst) | at most 10 us | extracted core | 4.22 / 3.77 us | | | |
+| Lowest summing node at a phase end after reset, largest packet | at least -20 mV (project row) | extracted core | 22.0 mV | 8.0 mV | 17.1 mV | 35.2 mV |
+| Common mode at the end of the on phase, pair A / pair B | design target 50 mV | extracted core | 2.1 / 1.3 mV | 6.4 / 3.7 mV | 3.0 / 0.4 mV | 0.8 / 3.6 mV |
+| Release of power-down to RDY, worst alignment | at most 125 us | extracted core | 93.25 us | 93.25 us | 93.25 us | 93.25 us |
+| Bias error at RDY, 5 ns before the edge | at most 2 % | extracted core | 0.00004 % | 0.00004 % | 0.00005 % | 0.0009 % |
+| Bias drift between 20 and 40 cycles after RDY | at most 0.2 % (project row) | extracted core | 0.000007 % | 0.000005 % | 0.000000 % | 0.000003 % |
+| Common-mode error at RDY, pair A / pair B | at most 20 mV | extracted core | 14.0 / 1.5 mV | 4.2 / 0.3 mV | 6.2 / 0.5 mV | 14.2 / 2.5 mV |
+| Least headroom of a CMFB control node below VDDA | at least 100 mV (project row) | extracted core | 270 mV | 346 mV | 292 mV | 173 mV |
+| Running power, all supplies, reference and IBIAS | at most 3 uW (stretch 1.5 uW) | extracted core | 1.65 uW | | | |
+| Power-down current on VDDA | at most 50 nA | extracted core | | | | 45.8 nA |
+| Logic leakage on VDDD in power-down (reported) | none | schematic | | | | 151 nA |
+| Input offset, 3 sigma over 30 samples (reported) | none | extracted core | 27.1 mV (see below) | | | |
+| Comparator decision for 1 mV, strobe to done | at most 20 ns (project row) | schematic | | 4.59 ns (worst) | | |
+
+The offset figure is dominated by one sample of 30 (seed 21, -45 mV), whose operating point ngspice
+reached only through its transient fallback after gmin and source stepping failed. The other 29
+samples lie within 4.5 mV. The cause is not found yet, so the figure is reported as the run gave it.
+
+The drawn core (`signoff run signoff/opamp_core.toml`) passes DRC with zero errors and LVS, takes
+12,555 um^2, and gives pair A 62.6 to 81.1 deg of phase margin over the four corners on the extracted
+netlist with its integrator load (the locked limit is 55 deg). Its planted fault, an uncrossed input
+pair, fails LVS. Its picture is `doc/opamp_core_layout.png`.
 
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-One simulated cycle of the whole circuit takes about 4.0 s (tt_1p20V_27C at 0.3 of full scale, gear
-with trtol 1 and a 200 ns maximum step, the wall time of that one ngspice process in the run above with
-all eight cores busy), so the 256-cycle deck takes about 18 minutes on one core, against the 10-minute
-line of the plan. Looser integration settings ran faster at typical but stopped at the slow corners
-(see the design note on transient time steps).
+One simulated cycle of the whole circuit took about 6.5 s in the run above (tt_1p20V_27C at 0.3 of full
+scale, gear with trtol 1 and a 200 ns maximum step, wall time of that one ngspice process while eleven
+processes shared the eight cores), so the 256-cycle deck takes about 29 minutes, against the 10-minute
+line of the plan, and the whole sign-off run took 43 minutes. A run of the same deck with fewer
+processes beside it took 5.5 s a cycle. Looser integration settings ran faster at typical but stopped
+at the slow corners (see the design note on transient time steps).
 
+### Runs outside CI
+
+| Command | Result |
+|---|---|
+| `make crossings` | every block's shortest bench at four crossing cases (ss at 1.08 V and 0 C with typical passives, ff at 1.08 V and 70 C, and MOS against passives at both skews); 60 of 60 entries met, table in `doc/crossings.rst` |
+| `make first-stage-mismatch` | the opamp's first stage over 200 mismatch samples at ss_1p08V_0C; no sample bistable, table in `doc/first_stage_mismatch.rst` |
+| `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; only its 40-cycle proof has been run (`doc/long_run.rst`), and the full run stands in `signoff/pending` |
 
 ## Using the project
 
-You need the machine's tools: ngspice, xschem, Yosys and the IHP SG13G2 kit under `PDK_ROOT`
+You need the machine's tools: ngspice, xschem, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
 (default `/opt/pdk`), Python 3 with the packages of `requirements.txt`, and the sign-off command
 `signoff`, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in
@@ -92,10 +116,11 @@ You need the machine's tools: ngspice, xschem, Yosys and the IHP SG13G2 kit unde
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`); it takes about 18 minutes |
+| `make demo` | installs the Python packages, builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`); it takes about 25 minutes |
 | `make check` | installs the Python packages, builds, runs the pytest cases and then `signoff run` on each configuration in `signoff/` |
 | `make test` | the pytest cases alone |
 | `make netlists` | xschem netlists of the leaf cells and the synthesized sequencer |
+| `make layout` | draws opamp_core in Magic (`build/layout/opamp_core.gds`); `make layout-png` renders its picture |
 | `python3 -m model.loop` | the ideal loop: coefficients, state swings and the quantization floor |
 
 ## Layout of the repository
@@ -107,5 +132,6 @@ You need the machine's tools: ngspice, xschem, Yosys and the IHP SG13G2 kit unde
 | `benches/` | ngspice decks named by analysis, their measurement scripts and the runner that adds the sign-off's models and cells |
 | `measure/`, `tests/` | measurement code (sinc2 mean, settling, wake-up, SNDR) and its pytest cases |
 | `model/` | the numpy model of the ideal loop |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the review table and the design notes |
+| `layout/` | the Magic script that draws opamp_core and the script that renders its picture |
+| `signoff/` | the locked limits, the configurations of the modulator and of the drawn core, and the pending list |
+| `doc/` | the review table, the records of the runs outside CI, the layout picture and the design notes |
