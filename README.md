@@ -58,7 +58,7 @@ the drawn core joins, so it reads the opamp and CMFB schematics. The model rows 
 | DC conversion error, 0.3 of full scale, sinc2 mean of 256 cycles | at most 1 %FS | extracted core | 0.020 %FS | 0.032 %FS | 0.020 %FS | 0.129 %FS |
 | DC conversion error at typical, levels -0.7, -0.3, 0, 0.3, 0.7 | at most 1 %FS | extracted core | 0.115, 0.056, 0.000, 0.020, 0.115 %FS | | | |
 | Lowest summing node at a phase end from RDY on, 0.3 of full scale | at least -20 mV (project row) | extracted core | 2.07 mV | 1.77 mV | 1.91 mV | 0.01 mV |
-| Largest step of the held v2 at a decision | none | extracted core | 2.8 mV | 8.6 mV | 3.3 mV | 0.8 mV |
+| Largest step of the held v2 at a decision, 0.3 of full scale | none | extracted core | 2.8 mV | 8.6 mV | 3.3 mV | 0.8 mV |
 | Phase margin, pair A with integrator 1 | at least 55 deg | extracted core | 74.8 deg | 89.7 deg | 83.9 deg | 69.9 deg |
 | Phase margin, pair B with integrator 2 | at least 55 deg | extracted core | 79.4 deg | 87.8 deg | 85.7 deg | 74.6 deg |
 | Phase margin over 20 mismatch samples, pair A / pair B (worst) | at least 55 deg | extracted core | 71.1 / 76.1 deg | | | |
