@@ -94,7 +94,7 @@ and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scal
 One simulated cycle of the whole circuit took about 6.5 s in the run above (tt_1p20V_27C at 0.3 of full
 scale, gear with trtol 1 and a 200 ns maximum step, wall time of that one ngspice process while eleven
 processes shared the eight cores), so the 256-cycle deck takes about 29 minutes, against the 10-minute
-line of the plan, and the whole sign-off run took 43 minutes. A run of the same deck with fewer
+line of the plan, and the whole sign-off run took 43 minutes (45 minutes for .ci/run on a clean clone). A run of the same deck with fewer
 processes beside it took 5.5 s a cycle. Looser integration settings ran faster at typical but stopped
 at the slow corners (see the design note on transient time steps).
 
