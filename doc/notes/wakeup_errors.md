@@ -18,7 +18,8 @@ wake-up bench on the schematic gave a bias error below 0.0001 % at all four corn
 errors of 18.7 mV (pair A) and 5.5 mV (pair B) at typical, 8.4 and 0.9 mV at ss_1p08V_0C, 9.5 and
 1.9 mV at ss_1p08V_70C, and 19.3 and 9.5 mV at ff_1p32V_70C (scratch runs with signoff sim).
 
-Pair A's margin is thin at typical and at the fast corner. Its common mode in the reset phase settles
-about 20 mV below its value in every later phase, although the control node ends each of those phases
-at the same voltage, so some charge on the control node differs between the first turn-on after
-power-down and the later ones. The cause is not found yet.
+With the drawn core, the sign-off run gave pair A 14.0 mV at typical, 4.2 and 6.2 mV at the slow
+corners and 14.2 mV at ff_1p32V_70C. Its common mode in the reset phase settles below its value in
+every later phase, although the control node ends each of those phases at the same voltage, so some
+charge on the control node differs between the first turn-on after power-down and the later ones. The
+cause is not found yet.
