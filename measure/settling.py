@@ -49,7 +49,6 @@ def settling_time(t, v, t_start, tolerance=1e-3, t_end=None, margin=0.1):
     return float(settled - t_start)
 
 
-
 def floor_at_phase_ends(t, nodes, enables, threshold, t_from, before=20e-9):
     """Lowest value of any node `before` each falling edge of any enable after t_from.
 
@@ -62,5 +61,4 @@ def floor_at_phase_ends(t, nodes, enables, threshold, t_from, before=20e-9):
         ends.extend(falling[falling > t_from + before] - before)
     if not ends:
         raise ValueError("no phase ends after t_from")
-    t = np.asarray(t, dtype=float)
     return float(min(np.min(value_at(*checked_trace(t, node), sorted(ends))) for node in nodes))
