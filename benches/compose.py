@@ -9,8 +9,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 FAILURES = ("error", "timestep too small", "aborted", "no convergence", "singular matrix")
 
 
-def write_deck(source, folder):
-    """Title first, then the sign-off's models and cells, then the bench body."""
+def write_deck(source, folder, params=None):
+    """Title first, then the sign-off's models and cells, any parameters, then the bench body."""
     with open(source) as handle:
         title, body = handle.readline(), handle.read()
     body = body.replace("$ROOT", ROOT)
@@ -18,6 +18,8 @@ def write_deck(source, folder):
     with open(deck, "w") as handle:
         handle.write(title)
         handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
+        for name, value in (params or {}).items():
+            handle.write(f".param {name}={value}\n")
         handle.write(body)
     return deck
 

@@ -12,18 +12,14 @@ from measure.spicedata import read_wrdata
 
 CYCLES = 256
 FULL_SCALE = 0.5
+VECTORS = ["time", "v(clk)", "v(dout)", "v(rdy)", "v(xdut.outbp)", "v(xdut.outbn)", "v(xdut.done)",
+           "v(ip)", "v(in)", "v(xdut.sump)", "v(xdut.sumn)", "v(xdut.ena)", "v(xdut.enb)"]
 
 
-def main(folder):
-    data = read_wrdata(os.path.join(folder, "dc_sweep.txt"),
-                       ["time", "v(clk)", "v(dout)", "v(rdy)", "v(xdut.outbp)", "v(xdut.outbn)",
-                        "v(xdut.done)", "v(ip)", "v(in)", "v(xdut.sump)", "v(xdut.sumn)",
-                        "v(xdut.ena)", "v(xdut.enb)"])
+def conversion(data):
+    """The first 256 bits after ready, their sinc2 mean and the applied level, in full scale."""
     t = data["time"]
-    vddd = float(np.max(data["v(clk)"]))
-    half = vddd / 2
-
-    # take the first 256 bits after ready
+    half = float(np.max(data["v(clk)"])) / 2
     ready = edges(t, data["v(rdy)"], half)
     if ready.size == 0:
         sys.exit("dc_sweep: RDY never rose")
@@ -32,10 +28,18 @@ def main(folder):
     bits = bits[falling > ready[0]][:CYCLES]
     if bits.size < CYCLES:
         sys.exit(f"dc_sweep: only {bits.size} bits after ready")
+    applied = float(np.mean(data["v(ip)"] - data["v(in)"])) / FULL_SCALE
+    return bits, sinc2_mean(bits), applied
+
+
+def main(folder):
+    data = read_wrdata(os.path.join(folder, "dc_sweep.txt"), VECTORS)
+    t = data["time"]
+    half = float(np.max(data["v(clk)"])) / 2
+    ready = edges(t, data["v(rdy)"], half)
 
     # compare the sinc2 mean with the applied level
-    applied = float(np.mean(data["v(ip)"] - data["v(in)"])) / FULL_SCALE
-    mean = sinc2_mean(bits)
+    _, mean, applied = conversion(data)
     print(f"vin_applied_fs = {applied:.6f}")
     print(f"sinc2_mean_fs = {mean:.6f}")
     print(f"error_pct = {100 * abs(mean - applied):.4f}")

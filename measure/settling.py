@@ -1,6 +1,7 @@
 # Settling time
 
 import numpy as np
+from scipy.optimize import brentq
 
 from measure._trace import checked_trace, value_at
 from measure.bitstream import edges
@@ -47,6 +48,40 @@ def settling_time(t, v, t_start, tolerance=1e-3, t_end=None, margin=0.1):
             f"does not settle to {tolerance:g} of the step before the last "
             f"{margin:.0%} of the window")
     return float(settled - t_start)
+
+
+def settling_residual(t, v, t_start, t_end):
+    """Fraction of the step still to go at t_end, from the tail between 1 % and 0.1 %.
+
+    The tail is taken as one exponential, A exp(-x / tau), measured against the value at
+    t_end as settling_time measures it. The times to the 1 % and the 0.1 % band then fix
+    A and tau, and the residual is what the exponential still holds at t_end.
+    """
+    to_percent = settling_time(t, v, t_start, 1e-2, t_end)
+    to_permille = settling_time(t, v, t_start, 1e-3, t_end)
+    if not to_permille > to_percent:
+        raise ValueError("the tail does not narrow from 1 % to 0.1 %, so it has no time constant")
+    window = t_end - t_start
+
+    # solve for the decay rate
+    # Against the value at t_end the error is A (exp(-x rate) - exp(-window rate)), and it
+    # falls by ten from the 1 % time to the 0.1 % time.
+    def excess(rate):
+        tail = np.exp(-window * rate)
+        return (np.exp(-to_percent * rate) - tail) - 10 * (np.exp(-to_permille * rate) - tail)
+
+    # A residual makes the tail look faster than it is, so the rate lies below twice the
+    # rate of a tail with none.
+    guess = np.log(10.0) / (to_permille - to_percent)
+    if excess(guess * 1e-6) >= 0 or excess(guess * 2) <= 0:
+        raise ValueError("the tail does not fit one exponential")
+    rate = brentq(excess, guess * 1e-6, guess * 2, xtol=guess * 1e-12)
+
+    # take what the exponential still holds at t_end
+    tail = np.exp(-window * rate)
+    amplitude = 1e-2 / (np.exp(-to_percent * rate) - tail)
+    residual = amplitude * tail
+    return float(residual / (1.0 + residual))
 
 
 def floor_at_phase_ends(t, nodes, enables, threshold, t_from, before=20e-9):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from measure.settling import floor_at_phase_ends, settling_time
+from measure.settling import floor_at_phase_ends, settling_residual, settling_time
 
 TAU = 1e-6
 
@@ -100,3 +100,42 @@ def test_floor_without_phase_ends_fails():
     t = np.arange(0.0, 10e-6, 10e-9)
     with pytest.raises(ValueError):
         floor_at_phase_ends(t, [t * 0], [t * 0 + 1.2], 0.6, 0.0)
+
+
+def test_residual_of_a_first_order_step():
+    t = np.arange(0.0, 15 * TAU, 1e-9)
+    v = 1.0 - np.exp(-t / TAU)
+    assert settling_residual(t, v, 0.0, t[-1]) == pytest.approx(np.exp(-15.0), rel=0.02)
+
+
+def test_residual_follows_the_time_constant():
+    t = np.arange(0.0, 15 * TAU, 1e-9)
+    slow = settling_residual(t, 1.0 - np.exp(-t / (1.25 * TAU)), 0.0, t[-1])
+    fast = settling_residual(t, 1.0 - np.exp(-t / TAU), 0.0, t[-1])
+    assert slow == pytest.approx(np.exp(-12.0), rel=0.02)
+    assert fast < slow / 10
+
+
+def test_residual_near_the_band():
+    t = np.arange(0.0, 15 * TAU, 1e-9)
+    v = 1.0 - np.exp(-t / (2 * TAU))
+    assert settling_residual(t, v, 0.0, t[-1]) == pytest.approx(np.exp(-7.5), rel=0.02)
+
+
+def test_residual_after_a_slew():
+    t = np.arange(0.0, 12 * TAU, 1e-9)
+    slew = 2 * TAU
+    v = np.where(t < slew, 0.3 * t / slew, 1.0 - 0.7 * np.exp(-(t - slew) / TAU))
+    assert settling_residual(t, v, 0.0, t[-1]) == pytest.approx(0.7 * np.exp(-10.0), rel=0.02)
+
+
+def test_residual_of_a_falling_step():
+    t = np.arange(0.0, 12 * TAU, 1e-9)
+    v = -0.5 + 0.5 * np.exp(-t / TAU)
+    assert settling_residual(t, v, 0.0, t[-1]) == pytest.approx(np.exp(-12.0), rel=0.02)
+
+
+def test_residual_of_a_step_that_never_settles_fails():
+    t = np.arange(0.0, 10 * TAU, 1e-9)
+    with pytest.raises(ValueError):
+        settling_residual(t, t / t[-1], 0.0, t[-1])

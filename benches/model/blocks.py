@@ -1,0 +1,109 @@
+# Block simulations that set the model's parameters
+
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from compose import simulate, write_deck  # noqa: E402
+from measure.bitstream import edges, sample  # noqa: E402
+from measure.settling import settling_residual  # noqa: E402
+from measure.spicedata import read_wrdata  # noqa: E402
+from model.params import summing_node_noise  # noqa: E402
+
+FIRST_CONVERSION = 62.5e-6
+
+# Comparator search: a coarse ramp over +-50 mV, then a fine one around its crossing
+COARSE = (-50e-3, 50e-3, 50)
+FINE_SPAN = 4e-3
+FINE_STROBES = 40
+
+
+def run(deck, name, params=None):
+    """Run one deck in its own subfolder of the run folder; returns the folder and printed output."""
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    print(f"blocks: {name} ({deck})", flush=True)
+    output = simulate(write_deck(os.path.join(ROOT, deck), folder, params), folder)
+    return folder, output
+
+
+def printed(output, name):
+    """A figure printed as 'name = number'."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    if not match:
+        raise RuntimeError(f"the deck printed no {name}")
+    value = float(match[1])
+    if not np.isfinite(value):
+        raise RuntimeError(f"{name} is not finite")
+    return value
+
+
+def gain_and_noise():
+    """DC gain of each pair with its load, and the thermal and flicker terms of its summing nodes."""
+    folder, output = run("benches/model/tb_noise.sp", "noise")
+    figures = {"gain_a_db": printed(output, "gain_a_db"), "gain_b_db": printed(output, "gain_b_db")}
+    for pair in "ab":
+        data = read_wrdata(os.path.join(folder, f"noise_{pair}.txt"), ["frequency", "onoise_spectrum"])
+        thermal, flicker = summing_node_noise(data["frequency"], data["onoise_spectrum"])
+        figures[f"thermal_{pair}"] = thermal
+        figures[f"flicker_{pair}"] = flicker
+    return figures
+
+
+def settling_errors():
+    """Fraction of the step left at the end of the first on phase of each pair after reset."""
+    folder, _ = run("benches/tb_tran_settling.sp", "settling")
+    data = read_wrdata(os.path.join(folder, "settling.txt"))
+    t = data["time"]
+    figures = {}
+    for pair in "ab":
+        enable = data[f"v(en{pair})"]
+        half = float(np.max(enable)) / 2
+        on = edges(t, enable, half)
+        off = edges(t, enable, half, rising=False)
+        start = on[on > FIRST_CONVERSION][0]
+        stop = off[off > start][0] - 20e-9
+        difference = data[f"v(out{pair}p)"] - data[f"v(out{pair}n)"]
+        figures[f"settle_{pair}"] = settling_residual(t, difference, start, stop)
+    return figures
+
+
+def comparator_crossing(name, low, high, strobes):
+    """Input (V) between the last 0 and the first 1 decision of one ramp."""
+    folder, _ = run("benches/model/tb_tran_comparator_offset.sp", name,
+                    {"ramp_from": f"{low:.6g}", "ramp_to": f"{high:.6g}", "strobes": strobes})
+    data = read_wrdata(os.path.join(folder, "comparator_offset.txt"), ["time", "v(clk)", "v(y)", "v(diff)"])
+    t = data["time"]
+    half = float(np.max(data["v(clk)"])) / 2
+    strobe_times = edges(t, data["v(clk)"], half)
+    if strobe_times.size < strobes:
+        raise RuntimeError(f"{name}: {strobe_times.size} strobes, {strobes} expected")
+
+    # read each decision while the strobe is high
+    decisions = sample(t, data["v(y)"], strobe_times + 0.2e-6) > half
+    inputs = sample(t, data["v(diff)"], strobe_times)
+    first = int(np.argmax(decisions))
+    if not decisions[first] or decisions[0] or not np.all(decisions[first:]):
+        raise RuntimeError(f"{name}: decisions do not change once from 0 to 1 over the ramp")
+    return float((inputs[first - 1] + inputs[first]) / 2)
+
+
+def comparator_offset():
+    coarse = comparator_crossing("comparator_coarse", *COARSE)
+    fine = comparator_crossing("comparator_fine", coarse - FINE_SPAN / 2, coarse + FINE_SPAN / 2, FINE_STROBES)
+    return {"offset_v": fine}
+
+
+def block_figures():
+    """Every block figure that the model takes, for the corner and sample of this run."""
+    figures = {}
+    figures.update(gain_and_noise())
+    figures.update(settling_errors())
+    figures.update(comparator_offset())
+    return figures

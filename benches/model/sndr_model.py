@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Peak SNDR of the real-number model with the block parameters of one corner and sample."""
+import os
+import sys
+
+import numpy as np
+from scipy.signal.windows import blackmanharris
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from blocks import block_figures  # noqa: E402
+
+from measure.sndr import sndr_db  # noqa: E402
+from model.loop import BAND, FS, SAMPLES, coherent_frequency, peak_sqnr  # noqa: E402
+from model.params import (C_I1, C_I2, SWITCHED_1, SWITCHED_2, integrator_leak,  # noqa: E402
+                          model_parameters, noise_budget, write_parameters)
+from model.run_model import compile_model, run_model  # noqa: E402
+
+AMPLITUDES_DBFS = np.arange(-14.0, -0.99, 0.5)
+F_TONE = 60.0
+NOISE_SEED = 1
+
+
+def spectrum(bits):
+    """Windowed power of the bitstream in dB against a full-scale sine, up to fs/2."""
+    levels = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    window = blackmanharris(levels.size, sym=False)
+    power = np.abs(np.fft.rfft(levels * window)) ** 2 / (window.sum() / 2) ** 2
+    frequency = np.fft.rfftfreq(levels.size, 1 / FS)
+    return frequency, 10 * np.log10(np.maximum(power, 1e-30))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("sndr_model: SIGNOFF_DIR is not set; run this through the sign-off")
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    # simulate the blocks and set the parameters
+    figures = block_figures()
+    parameters = model_parameters(figures, temp_c, seed=NOISE_SEED)
+    write_parameters(parameters, folder)
+    budget = noise_budget(figures, temp_c)
+    print(f"gain_a_db = {figures['gain_a_db']:.3f}")
+    print(f"gain_b_db = {figures['gain_b_db']:.3f}")
+    print(f"leak_1_ppm = {1e6 * integrator_leak(parameters['GAIN_A'], SWITCHED_1 / C_I1):.2f}")
+    print(f"leak_2_ppm = {1e6 * integrator_leak(parameters['GAIN_B'], SWITCHED_2 / C_I2):.2f}")
+    print(f"settle_a = {figures['settle_a']:.3e}")
+    print(f"settle_b = {figures['settle_b']:.3e}")
+    print(f"comparator_offset_mv = {1000 * figures['offset_v']:.3f}")
+    print("noise terms below are estimates from .noise and kT/C (no periodic noise analysis)")
+    print(f"noise_ktc_uv = {1e6 * budget['ktc']:.2f}")
+    print(f"noise_opamp_thermal_uv = {1e6 * budget['thermal']:.2f}")
+    print(f"noise_flicker_uv = {1e6 * budget['flicker']:.2f}")
+    print(f"noise_inband_uv = {1e6 * budget['total']:.2f}")
+    print(f"noise_1_per_cycle_uv = {1e6 * parameters['NOISE_1']:.1f}")
+    print(f"noise_2_per_cycle_uv = {1e6 * parameters['NOISE_2']:.1f}")
+
+    # sweep the amplitude of a coherent tone
+    try:
+        image = compile_model(folder)
+        frequency = coherent_frequency(F_TONE)
+        results = []
+        for amplitude_dbfs in AMPLITUDES_DBFS:
+            amplitude = 10 ** (amplitude_dbfs / 20)
+            bits = run_model(image, folder, f"sine_{amplitude_dbfs:+.1f}", SAMPLES, amplitude, frequency)
+            results.append(sndr_db(bits, FS, BAND, f_signal=frequency))
+            print(f"sndr_model: {amplitude_dbfs:+.1f} dBFS, {results[-1]:.2f} dB", flush=True)
+    except RuntimeError as error:
+        sys.exit(f"sndr_model: {error}")
+    results = np.array(results)
+    best = int(np.argmax(results))
+
+    # keep the sweep and the spectrum at the peak
+    with open(os.path.join(folder, "sweep.csv"), "w") as handle:
+        handle.write("amplitude_dbfs,sndr_db\n")
+        handle.writelines(f"{a:.2f},{s:.4f}\n" for a, s in zip(AMPLITUDES_DBFS, results))
+    peak_bits = np.loadtxt(os.path.join(folder, f"sine_{AMPLITUDES_DBFS[best]:+.1f}.bits"), dtype=int)
+    frequencies, power = spectrum(peak_bits)
+    with open(os.path.join(folder, "spectrum.csv"), "w") as handle:
+        handle.write("frequency_hz,power_dbfs\n")
+        handle.writelines(f"{f:.4f},{p:.3f}\n" for f, p in zip(frequencies, power))
+
+    # compare with the ideal loop
+    ideal, _ = peak_sqnr(10 ** (AMPLITUDES_DBFS / 20))
+    print(f"ideal_peak_sqnr_db = {ideal:.2f}")
+    print(f"peak_amplitude_dbfs = {AMPLITUDES_DBFS[best]:.1f}")
+    print(f"peak_sndr_db = {results[best]:.2f}")
+
+
+if __name__ == "__main__":
+    main()
