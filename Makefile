@@ -44,6 +44,8 @@ include rtl/rtl.mk
 include layout/layout.mk
 include benches/opamp/opamp.mk
 include benches/runs.mk
+include benches/logic/logic.mk
+include benches/plots/plots.mk
 
 test: packages
 	$(PYTHON) -m pytest -v tests
