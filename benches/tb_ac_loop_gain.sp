@@ -29,10 +29,12 @@ ac dec 40 10 100meg
 let loop = -(v(sump) - v(sumn)) / (v(vinp) - v(vinn))
 let mag = db(loop)
 let phase = 180 * cph(loop) / pi
-meas ac fc when mag=0
-meas ac crossing find phase when mag=0
+wrdata loop_gain_a.txt mag phase
+meas ac fc when mag=0 fall=last
+meas ac crossing find phase when mag=0 fall=last
 let fc_a_khz = fc / 1000
-let pm_a_deg = (180 + crossing) * $okflag
+let margin = 180 + crossing
+let pm_a_deg = margin * $okflag * (margin gt 0) * (margin lt 180)
 echo "fc_a_khz = $&fc_a_khz"
 echo "pm_a_deg = $&pm_a_deg"
 
@@ -70,10 +72,12 @@ ac dec 40 10 100meg
 let loop = -(v(sump) - v(sumn)) / (v(vinp) - v(vinn))
 let mag = db(loop)
 let phase = 180 * cph(loop) / pi
-meas ac fc when mag=0
-meas ac crossing find phase when mag=0
+wrdata loop_gain_b.txt mag phase
+meas ac fc when mag=0 fall=last
+meas ac crossing find phase when mag=0 fall=last
 let fc_b_khz = fc / 1000
-let pm_b_deg = (180 + crossing) * $okflag
+let margin = 180 + crossing
+let pm_b_deg = margin * $okflag * (margin gt 0) * (margin lt 180)
 echo "fc_b_khz = $&fc_b_khz"
 echo "pm_b_deg = $&pm_b_deg"
 .endc

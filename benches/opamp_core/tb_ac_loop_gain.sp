@@ -77,11 +77,12 @@ ac dec 40 10 100meg
 let loop = -(v(sump) - v(sumn)) / (v(vinp) - v(vinn))
 let mag = db(loop)
 let phase = 180 * cph(loop) / pi
-meas ac fc when mag=0
-meas ac crossing find phase when mag=0
+meas ac fc when mag=0 fall=last
+meas ac crossing find phase when mag=0 fall=last
 let dc_gain_db = mag[0]
 let fc_a_khz = fc / 1000
-let pm_a_deg = (180 + crossing) * $okflag
+let margin = 180 + crossing
+let pm_a_deg = margin * $okflag * (margin gt 0) * (margin lt 180)
 echo "dc_gain_a_db = $&dc_gain_db"
 echo "fc_a_khz = $&fc_a_khz"
 echo "pm_a_deg = $&pm_a_deg"
