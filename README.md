@@ -51,7 +51,10 @@ The figures below come from the sign-off run of this revision (`signoff run sign
 (capacitance only) and every other block from its schematic (leaf cells netlisted by xschem, with the
 kit's junction areas and estimated wire loads). The source column says which. The common-mode loop
 bench is the one exception: its loop break needs the net between each CMFB and its load gates, which
-the drawn core joins, so it reads the opamp and CMFB schematics. The model rows are still to come.
+the drawn core joins, so it reads the opamp and CMFB schematics. Peak SNDR comes from the real-number
+model (`model/modulator_model.sv`) with parameters from block benches at the same corner and sample,
+and its noise is an estimate from `.noise` and kT/C, because ngspice has no periodic noise analysis.
+The datasheet (`doc/datasheet.rst`) carries the same figures in a table generated from the run.
 
 | Figure | Limit | Source | tt_1p20V_27C | ss_1p08V_0C | ss_1p08V_70C | ff_1p32V_70C |
 |---|---|---|---|---|---|---|
@@ -78,6 +81,14 @@ the drawn core joins, so it reads the opamp and CMFB schematics. The model rows 
 | Logic leakage on VDDD in power-down (reported) | none | schematic | | | | 151 nA |
 | Input offset, 3 sigma over 30 samples (reported) | none | extracted core | 27.1 mV (see below) | | | |
 | Comparator decision for 1 mV, strobe to done | at most 20 ns (project row) | schematic | | 4.59 ns (worst) | | |
+| Peak SNDR in 250 Hz, OSR 64 | at least 66 dB (stretch 72 dB) | model | 68.43 dB | 68.46 dB | 68.12 dB | 68.42 dB |
+| Peak SNDR over 10 mismatch samples (worst) | at least 66 dB | model | 68.16 dB | | | |
+| In-band circuit noise, input-referred (estimate) | design target 35 uV | model parameters | 50.2 uV | 50.8 uV | 56.3 uV | 54.0 uV |
+| Open-loop DC gain, pair A / pair B with its load | design target 66 dB | extracted core | 53.9 / 53.9 dB | 52.9 / 52.9 dB | 52.1 / 52.1 dB | 53.6 / 53.6 dB |
+| Model against transistors, sinc2 mean at 0.3 of full scale | at most 0.5 %FS | model and extracted core | 0.024 %FS | | | |
+| Sequencer bench: failed checks / unknown outputs | 0 / 0 | RTL and gate netlist in Icarus | 0 / 0 | | | |
+| Sequencer flow: routing violations | 0 | OpenROAD, ihp-sg13g2 | 0 | | | |
+| Sequencer flow: setup slack slow / fast, hold slack slow / fast | at least 0 ns | OpenROAD, 5 % derate | 9.58 / 9.83 ns, 0.242 / 0.074 ns | | | |
 
 The offset figure is dominated by one sample of 30 (seed 21, -45 mV), whose operating point ngspice
 reached only through its transient fallback after gmin and source stepping failed. The other 29
@@ -108,7 +119,8 @@ at the slow corners (see the design note on transient time steps).
 
 ## Using the project
 
-You need the machine's tools: ngspice, xschem, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`
+You need the machine's tools: ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `PDK_ROOT`
 (default `/opt/pdk`), Python 3 with the packages of `requirements.txt`, and the sign-off command
 `signoff`, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in
@@ -122,16 +134,20 @@ You need the machine's tools: ngspice, xschem, Yosys, Magic, Netgen, KLayout and
 | `make netlists` | xschem netlists of the leaf cells and the synthesized sequencer |
 | `make layout` | draws opamp_core in Magic (`build/layout/opamp_core.gds`); `make layout-png` renders its picture |
 | `python3 -m model.loop` | the ideal loop: coefficients, state swings and the quantization floor |
+| `make logic-bench` | the sequencer's self-checking Icarus testbench around the model, on the RTL and the gate netlist |
+| `bash flow/run_flow.sh build/flow` | the sequencer through the kit's stock OpenROAD flow, slow and fast corners with a 5 % derate |
+| `make figures` | the datasheet's results table and curves from the last sign-off run (`RUN=` selects another run folder) |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | xschem leaf cells (opamp, cmfb, integrator1, integrator2, comparator, bias, phasegen) and the hand-written SPICE above them (opamp_core, modulator) |
-| `rtl/` | the wake-up sequencer in SystemVerilog, its Yosys script and the SPICE netlister |
-| `benches/` | ngspice decks named by analysis, their measurement scripts and the runner that adds the sign-off's models and cells |
+| `rtl/` | the wake-up sequencer in SystemVerilog, its testbench, its Yosys script and the SPICE netlister |
+| `benches/` | ngspice decks named by analysis, their measurement scripts, the runner that adds the sign-off's models and cells, the model and logic bench commands and the plot scripts |
 | `measure/`, `tests/` | measurement code (sinc2 mean, settling, wake-up, SNDR) and its pytest cases |
-| `model/` | the numpy model of the ideal loop |
+| `model/` | the real-number SystemVerilog model and its testbench, the parameter equations, and the numpy model of the ideal loop |
+| `flow/` | the OpenROAD flow configuration, constraints and script of the sequencer |
 | `layout/` | the Magic script that draws opamp_core and the script that renders its picture |
 | `signoff/` | the locked limits, the configurations of the modulator and of the drawn core, and the pending list |
-| `doc/` | the review table, the records of the runs outside CI, the layout picture and the design notes |
+| `doc/` | the datasheet with its generated results table and curves, the review table, the records of the runs outside CI, the layout picture and the design notes |
