@@ -269,6 +269,13 @@ it in its footer.
    5 ns before an edge. The common modes are read at the end of every on phase from the reset
    cycle on, and RDY is dotted.
 
+.. figure:: figures/sndr_model.png
+
+   SNDR of the real-number model against the amplitude of a 60 Hz tone (65536 cycles at each
+   amplitude, parameters from the block benches of each corner, noise estimated from .noise and
+   kT/C), and the spectrum of the bitstream at the peak amplitude at typical. The dashed lines mark
+   the 66 dB limit and the 250 Hz band edge.
+
 .. figure:: figures/loop_gain.png
 
    Differential loop gain of each pair with its integrator load, the other pair in its off state.
@@ -278,19 +285,18 @@ it in its footer.
 What is not met yet
 -------------------
 
-Every open item stands in ``signoff/pending``, and ``make pending`` prints it. In plain words:
+Every row of the specification is met in the last sign-off run, whose last line is SIGNOFF PASS.
+The items that remain open stand in ``signoff/pending``, and ``make pending`` prints them. In plain
+words:
 
-- Peak SNDR, its mismatch and stretch rows and the model agreement row have no figures, because
-  the real-number model and its benches are not finished. The SNDR curves will be added to this
-  page from the model bench's run folder.
-- The sequencer's self-checking bench, its reset test in Icarus and its OpenROAD flow are not run,
-  so the logic rows have no figures. The planted faults of the model and of the logic come with
-  them.
-- The 2000-cycle conversion runs at the fast corners have been run only as a 40-cycle proof (see
-  the long-run record).
+- Peak SNDR misses the 72 dB stretch row by about 4 dB, and running power misses the 1.5 uW
+  stretch row. Stretch rows gate nothing. The in-band circuit noise that the model draws is about
+  50 to 56 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
+  budget).
+- The 2000-cycle conversion runs at the two fast corners are still to be recorded in full (see the
+  long-run record).
 - The 256-cycle whole-circuit deck takes longer than its CPU budget, and a whole sign-off run takes
   longer than the CI target.
-- Running power misses the stretch row. Stretch rows gate nothing.
 - One offset sample reached its operating point only through the simulator's transient fallback,
   and its cause is not found (see the note on the offset operating point). The offset row has no
   limit and is reported as the run gave it.

@@ -46,8 +46,9 @@ the branch while its pair is off.
 
 ## Results
 
-The figures below come from the sign-off run of this revision (`signoff run signoff/modulator.toml`,
-2026-12-22). Every modulator bench simulates opamp_core as extracted from its drawn layout
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of revision 250a06b
+(`signoff run signoff/modulator.toml`, 2026-12-23), whose last line was SIGNOFF PASS for both
+configurations. Every modulator bench simulates opamp_core as extracted from its drawn layout
 (capacitance only) and every other block from its schematic (leaf cells netlisted by xschem, with the
 kit's junction areas and estimated wire loads). The source column says which. The common-mode loop
 bench is the one exception: its loop break needs the net between each CMFB and its load gates, which
@@ -85,7 +86,7 @@ The datasheet (`doc/datasheet.rst`) carries the same figures in a table generate
 | Peak SNDR over 10 mismatch samples (worst) | at least 66 dB | model | 68.16 dB | | | |
 | In-band circuit noise, input-referred (estimate) | design target 35 uV | model parameters | 50.2 uV | 50.8 uV | 56.3 uV | 54.0 uV |
 | Open-loop DC gain, pair A / pair B with its load | design target 66 dB | extracted core | 53.9 / 53.9 dB | 52.9 / 52.9 dB | 52.1 / 52.1 dB | 53.6 / 53.6 dB |
-| Model against transistors, sinc2 mean at 0.3 of full scale | at most 0.5 %FS | model and extracted core | 0.024 %FS | | | |
+| Model against transistors, sinc2 mean at 0.3 of full scale | at most 0.5 %FS | model and extracted core | 0.024 %FS | 0.000 %FS | 0.012 %FS | 0.110 %FS |
 | Sequencer bench: failed checks / unknown outputs | 0 / 0 | RTL and gate netlist in Icarus | 0 / 0 | | | |
 | Sequencer flow: routing violations | 0 | OpenROAD, ihp-sg13g2 | 0 | | | |
 | Sequencer flow: setup slack slow / fast, hold slack slow / fast | at least 0 ns | OpenROAD, 5 % derate | 9.58 / 9.83 ns, 0.242 / 0.074 ns | | | |
@@ -102,11 +103,12 @@ pair, fails LVS. Its picture is `doc/opamp_core_layout.png`.
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-One simulated cycle of the whole circuit took about 6.5 s in the run above (tt_1p20V_27C at 0.3 of full
-scale, gear with trtol 1 and a 200 ns maximum step, wall time of that one ngspice process while eleven
-processes shared the eight cores), so the 256-cycle deck takes about 29 minutes, against the 10-minute
-line of the plan, and the whole sign-off run took 43 minutes (45 minutes for .ci/run on a clean clone). A run of the same deck with fewer
-processes beside it took 5.5 s a cycle. Looser integration settings ran faster at typical but stopped
+One simulated cycle of the whole circuit took about 7.1 s of wall time in the run above (tt_1p20V_27C at
+0.3 of full scale, gear with trtol 1 and a 200 ns maximum step, 31 minutes for the 264-cycle deck while
+about ten processes shared the eight cores, about 5.7 s of CPU a cycle), against the 10-minute line of the
+plan for the 256-cycle deck. The model agreement bench runs that deck once more at every corner, so the
+sign-off of the modulator took 67 minutes and .ci/run 71 minutes on a clean clone, against 30. A run of
+the same deck with fewer processes beside it took 5.5 s a cycle. Looser integration settings ran faster at typical but stopped
 at the slow corners (see the design note on transient time steps).
 
 ### Runs outside CI
