@@ -293,8 +293,6 @@ words:
   stretch row. Stretch rows gate nothing. The in-band circuit noise that the model draws is about
   50 to 56 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
   budget).
-- The 2000-cycle conversion runs at the two fast corners are still to be recorded in full (see the
-  long-run record).
 - The 256-cycle whole-circuit deck takes longer than its CPU budget, and a whole sign-off run takes
   longer than the CI target.
 - One offset sample reached its operating point only through the simulator's transient fallback,

@@ -32,7 +32,8 @@ of a later reading of the plan.
      - DAC 1, DAC 2 and DOUT all take y_d. y_d is loaded when phase 2 ends (integrator 2 isolated)
        and the DAC 2 selects fall with the summing switches.
      - ``dc_sweep`` prints ``v2_step_mv``, the largest step of v2 around each decision.
-       ``model_agreement`` is still to come with the model.
+       ``model_agreement`` compares the sinc2 mean of the model with the transistors at every
+       corner.
    * - R3
      - A 100 ns delay chain kept pair B on after the strobe and cost about 0.33 uW.
      - high
@@ -44,7 +45,8 @@ of a later reading of the plan.
      - high
      - Each CMFB is refreshed from vbp2 in every off phase of its pair. Its level capacitor is driven
        between VSS and VDDA, so no node holds its charge alone.
-     - ``conversion`` at ff_1p32V_70C. The 2000-cycle make target is still to come.
+     - ``conversion`` at ff_1p32V_70C, and ``make long-run`` (2000 cycles at both fast corners,
+       recorded in ``doc/long_run.rst``).
    * - R5
      - Sense capacitors that move the control node by k below one leave the output common mode far
        from VDDA/2.
@@ -57,8 +59,8 @@ of a later reading of the plan.
      - One clock alignment cannot be worst for all four wake-up rows.
      - medium
      - The wake-up bench runs two modulators, released 0.5 us after and 0.5 us before a rising edge.
-     - ``wakeup_time``, ``wakeup_bias``, ``wakeup_cm_a`` and ``wakeup_cm_b``. The sequencer's own
-       bench is still to come.
+     - ``wakeup_time``, ``wakeup_bias``, ``wakeup_cm_a`` and ``wakeup_cm_b``, and ``logic_bench``,
+       which checks that RDY rises on exactly the third rising CLK edge after the release.
    * - R7
      - The plan had no CPU budget for the whole-circuit decks.
      - medium
@@ -71,7 +73,8 @@ of a later reading of the plan.
      - The numpy model of the ideal loop gives the quantization floor (peak SQNR 70.9 dB at
        -4.5 dBFS), below the plan's estimate, so the budget for circuit noise is tighter than planned.
      - ``tests/test_loop.py`` holds the ideal loop against second-order theory at OSR 64.
-       ``peak_sndr`` comes with the model.
+       ``peak_sndr`` and ``peak_sndr_stretch`` from the real-number model, which prints its noise
+       and leak terms (see the note on the noise budget).
    * - R9
      - Loop benches without DC paths saturate at their operating point.
      - medium

@@ -7,7 +7,7 @@ Pair A's common mode is taken 5 ns before the falling CLK edge, at the end of it
 
 You start the full run with ``make -j2 long-run``, which runs both corners at once and rewrites this page. ``LONG_CYCLES`` sets the number of conversion cycles (2000 unless given), and a short count such as ``LONG_CYCLES=40`` proves the bench and the measurement in minutes.
 
-This run took up to 4.6 s of CPU for each simulated cycle, so a corner of 2000 cycles takes about 2.6 hours of one core.
+This run took up to 5.4 s of CPU for each simulated cycle, so a corner of 2000 cycles takes about 3.0 hours of one core.
 
 Results
 -------
@@ -19,41 +19,41 @@ Results
      - ff_1p32V_70C
      - ff_1p08V_70C
    * - Conversion cycles after ready
-     - 44
-     - 44
+     - 2004
+     - 2004
    * - Common mode in cycle 20, pair A / pair B
      - 0.6576 / 0.6627 V
      - 0.5430 / 0.5471 V
    * - Drift of pair A's common mode (at most 20 mV)
-     - 1.28 mV (cycle 23)
-     - 1.42 mV (cycle 23)
+     - 1.36 mV (cycle 1540)
+     - 1.43 mV (cycle 867)
    * - Drift of pair B's common mode (at most 20 mV)
-     - 1.06 mV (cycle 24)
+     - 1.09 mV (cycle 1541)
      - 1.15 mV (cycle 24)
    * - Lowest summing node 20 ns before a phase ends (at least -20 mV)
-     - 0.03 mV
-     - -1.62 mV
+     - 0.01 mV
+     - -1.64 mV
    * - Lowest summing node over the whole cycle, kicks included (reported)
-     - -54.77 mV (cycle 25)
-     - -43.35 mV (cycle 25)
+     - -54.78 mV (cycle 1861)
+     - -43.37 mV (cycle 1887)
    * - Sinc2 mean error (at most 1 %FS)
-     - 0.2479 %FS
-     - 0.2479 %FS
+     - 0.1354 %FS
+     - 0.1416 %FS
    * - Worst 256-cycle window error
-     - run too short
-     - run too short
+     - 0.1538 %FS
+     - 0.1660 %FS
    * - Met
      - yes
      - yes
    * - CPU time of ngspice
-     - 221 s (4.61 s a cycle)
-     - 215 s (4.49 s a cycle)
+     - 10775 s (5.37 s a cycle)
+     - 10503 s (5.23 s a cycle)
    * - Finished
-     - 2026-12-22 22:09 UTC
-     - 2026-12-22 22:09 UTC
+     - 2026-12-23 03:32 UTC
+     - 2026-12-23 03:28 UTC
    * - Revision
-     - abbe882a1218
-     - abbe882a1218
+     - a565c199d72f
+     - a565c199d72f
    * - Circuit
      - opamp_core extracted, rest schematic
      - opamp_core extracted, rest schematic
@@ -61,4 +61,4 @@ Results
      - ``build/long_run/cycles_ff_1p32V_70C.csv``
      - ``build/long_run/cycles_ff_1p08V_70C.csv``
 
-The page was written by ``make -j2 -f Makefile -f benches/runs.mk long-run LONG_CYCLES=40``.
+The page was written by ``make long-run LONG_CYCLES=2000``.

@@ -80,7 +80,7 @@ The datasheet (`doc/datasheet.rst`) carries the same figures in a table generate
 | Running power, all supplies, reference and IBIAS | at most 3 uW (stretch 1.5 uW) | extracted core | 1.65 uW | | | |
 | Power-down current on VDDA | at most 50 nA | extracted core | | | | 45.8 nA |
 | Logic leakage on VDDD in power-down (reported) | none | schematic | | | | 151 nA |
-| Input offset, 3 sigma over 30 samples (reported) | none | extracted core | 27.1 mV (see below) | | | |
+| Input offset over 30 samples, mean and 3 sigma (reported) | none | extracted core | -1.96 mV and 25.2 mV, so -27.1 to +23.2 mV (see below) | | | |
 | Comparator decision for 1 mV, strobe to done | at most 20 ns (project row) | schematic | | 4.59 ns (worst) | | |
 | Peak SNDR in 250 Hz, OSR 64 | at least 66 dB (stretch 72 dB) | model | 68.43 dB | 68.46 dB | 68.12 dB | 68.42 dB |
 | Peak SNDR over 10 mismatch samples (worst) | at least 66 dB | model | 68.16 dB | | | |
@@ -117,7 +117,7 @@ at the slow corners (see the design note on transient time steps).
 |---|---|
 | `make crossings` | every block's shortest bench at four crossing cases (ss at 1.08 V and 0 C with typical passives, ff at 1.08 V and 70 C, and MOS against passives at both skews); 60 of 60 entries met, table in `doc/crossings.rst` |
 | `make first-stage-mismatch` | the opamp's first stage over 200 mismatch samples at ss_1p08V_0C; no sample bistable, table in `doc/first_stage_mismatch.rst` |
-| `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; only its 40-cycle proof has been run (`doc/long_run.rst`), and the full run stands in `signoff/pending` |
+| `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; both met (common modes within 1.43 mV of cycle 20, settled summing nodes at or above -1.64 mV, sinc2 mean within 0.142 %FS), record in `doc/long_run.rst` |
 
 ## Using the project
 
