@@ -2,8 +2,9 @@
 
 The plan budgets 35 uV rms of input-referred circuit noise in the band: 24 to 26 uV of kT/C, 18 uV of
 opamp thermal noise and 15 uV of flicker noise. The estimate that the sndr_model bench makes from
-.noise and kT/C on the extracted core is higher at every corner (run build/me/sndr_all, `signoff sim
-signoff/modulator.toml sndr_model -j 2`, with the present circuit):
+.noise and kT/C on the extracted core is higher at every corner. The figures below are those of the
+sign-off that .ci/run made on a clean clone of revision 250a06b, and a `signoff sim
+signoff/modulator.toml sndr_model` run of the same circuit gave the same.
 
 | Corner | kT/C | Opamp thermal | Flicker | Total | Peak SNDR (model) |
 |---|---|---|---|---|---|
