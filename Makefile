@@ -9,7 +9,7 @@ LEAF_CELLS = opamp cmfb bias integrator1 integrator2 phasegen comparator
 LEAF_NETLISTS = $(LEAF_CELLS:%=build/blocks/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists packages check test signoff demo pending clean
+.PHONY: all netlists packages check test signoff cpu demo pending clean
 
 all: netlists
 
@@ -53,7 +53,14 @@ test: packages
 # Run every configuration whole, then show what is still open
 signoff: netlists packages layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
-	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory pending cpu
+
+# Sum the CPU of every simulation of the last sign-off; a 2-core machine must finish CI in time
+CPU_BUDGET_MINUTES = 180
+cpu:
+	@echo "== CPU of the sign-off"
+	$(PYTHON) benches/cpu_minutes.py --max-minutes $(CPU_BUDGET_MINUTES) \
+	  $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 pending:
 	@echo "== signoff/pending"
@@ -62,7 +69,7 @@ pending:
 check: netlists test signoff
 
 # Convert 0.3 of full scale on transistors at typical
-demo: netlists packages
+demo: netlists packages layout
 	signoff sim signoff/modulator.toml dc_sweep --corner tt_1p20V_27C --at vin_fs=0.3
 
 clean:

@@ -2,8 +2,10 @@
 """Run a bench deck on the cells and corner that the sign-off hands over."""
 import argparse
 import os
+import resource
 import subprocess
 import sys
+import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 FAILURES = ("error", "timestep too small", "aborted", "no convergence", "singular matrix")
@@ -26,10 +28,16 @@ def write_deck(source, folder, params=None):
 
 def simulate(deck, folder):
     """One ngspice run; returns its printed output, or exits with the reason when it stopped short."""
+    before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    after, wall = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic() - start
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(log)
+
+        # record the run's CPU for the sign-off's sum
+        handle.write(f"compose: ngspice cpu_seconds = {cpu:.2f} wall_seconds = {wall:.2f}\n")
     bad = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in FAILURES)]
     if result.returncode != 0 or bad:
         sys.exit(f"compose: ngspice stopped short ({'; '.join(bad[:2]) or f'exit {result.returncode}'}), "

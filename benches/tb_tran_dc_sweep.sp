@@ -1,6 +1,6 @@
 Whole modulator converting a DC level for 256 cycles
 
-.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 trtol=1 klu
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
@@ -38,7 +38,7 @@ xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 
 .control
 save v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in) v(xdut.sump) v(xdut.sumn) v(xdut.ena) v(xdut.enb)
-tran 10n 8.25m 0 200n
+tran 10n 8.25m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata dc_sweep.txt v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in) v(xdut.sump) v(xdut.sumn) v(xdut.ena) v(xdut.enb)

@@ -1,6 +1,6 @@
 Whole modulator converting 0.3 of full scale for a long run
 
-.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 trtol=1 klu
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/long_run/clock.inc
@@ -43,7 +43,7 @@ xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 .control
 save v(clk) v(dout) v(rdy) v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn) v(xdut.sump) v(xdut.sumn)
 + v(xdut.ena) v(xdut.enb) v(ip) v(in)
-tran 10n $&tstop 0 200n
+tran 10n $&tstop 0 1u
 
 * reduce to the common modes and the lower summing node before writing
 let cm_a = (v(xdut.outap) + v(xdut.outan)) / 2

@@ -1,6 +1,6 @@
 Supply currents of the whole modulator in power-down with the clock running
 
-.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 trtol=1 klu
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
@@ -33,7 +33,7 @@ xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 
 .control
 save i(vdda) i(vddd)
-tran 10n 160u 0 200n
+tran 10n 160u 0 1u
 * average over three cycles after two cycles of settling
 meas tran i_vdda avg i(vdda) from=62.5u to=156.25u
 meas tran i_vddd avg i(vddd) from=62.5u to=156.25u

@@ -1,6 +1,6 @@
 Supply power of the whole modulator converting 0.3 of full scale
 
-.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 trtol=1 klu
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
@@ -34,7 +34,7 @@ xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 
 .control
 save i(vdda) i(vddd) i(vrp) v(vdda) v(vddd) v(refp)
-tran 10n 720u 0 200n
+tran 10n 720u 0 1u
 * average over 16 cycles, from four cycles after ready
 meas tran i_vdda avg i(vdda) from=218.75u to=718.75u
 meas tran i_vddd avg i(vddd) from=218.75u to=718.75u

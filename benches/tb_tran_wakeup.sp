@@ -1,6 +1,6 @@
 Wake-up of the whole modulator from power-on, two clock alignments
 
-.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 trtol=1 klu
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
@@ -47,7 +47,7 @@ xmon mon xdut2.vbp1 vdda vdda sg13_lv_pmos w=1u l=2u ng=1 m=1
 
 .control
 save v(clk) v(pd1) v(pd2) v(rdy1) v(rdy2) i(vmon) v(xdut2.outap) v(xdut2.outan) v(xdut2.outbp) v(xdut2.outbn) v(vdda) v(xdut1.xop.ctla) v(xdut1.xop.ctlb) v(xdut2.xop.ctla) v(xdut2.xop.ctlb)
-tran 10n 1.45m 0 200n
+tran 10n 1.45m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(clk) v(pd1) v(pd2) v(rdy1) v(rdy2) i(vmon) v(xdut2.outap) v(xdut2.outan) v(xdut2.outbp) v(xdut2.outbn) v(vdda) v(xdut1.xop.ctla) v(xdut1.xop.ctlb) v(xdut2.xop.ctla) v(xdut2.xop.ctlb)
