@@ -15,10 +15,13 @@ DC_BINS = 4
 MIN_NOISE_BINS = 16
 
 
-def sndr_db(bits_or_y, fs, band, f_signal=None):
-    """SNDR in dB from DC to `band` Hz of a 0/1 bitstream or a real sequence.
+def tone_and_noise(bits_or_y, fs, band, f_signal=None):
+    """In-band power of the tone and of everything else, from DC to `band` Hz.
 
-    The tone is the largest in-band bin unless f_signal is given.
+    Both are in squared units of the sequence (a 0/1 bitstream counts as +-1), so a sine of
+    amplitude A gives A^2 / 2 and white noise of variance s^2 gives s^2 band / (fs / 2), less
+    the share of the DC and tone bins. The tone is the largest in-band bin unless f_signal is
+    given.
     """
     y = np.asarray(bits_or_y, dtype=float)
     if y.ndim != 1:
@@ -40,9 +43,9 @@ def sndr_db(bits_or_y, fs, band, f_signal=None):
             f"{n} samples resolve only {last} bins up to {band:g} Hz; "
             "the record is too short")
 
-    # take the windowed spectrum
+    # take the windowed spectrum, scaled to one-sided power
     window = blackmanharris(n, sym=False)
-    power = np.abs(np.fft.rfft(y * window)) ** 2
+    power = 2 * np.abs(np.fft.rfft(y * window)) ** 2 / (n * np.sum(window ** 2))
     in_band = np.arange(DC_BINS, last + 1)
 
     # place the tone
@@ -56,10 +59,34 @@ def sndr_db(bits_or_y, fs, band, f_signal=None):
 
     # split signal and noise
     is_tone = np.abs(in_band - tone) <= TONE_BINS
-    signal = power[in_band[is_tone]].sum()
-    noise = power[in_band[~is_tone]].sum()
+    return float(power[in_band[is_tone]].sum()), float(power[in_band[~is_tone]].sum())
+
+
+def sndr_db(bits_or_y, fs, band, f_signal=None):
+    """SNDR in dB from DC to `band` Hz of a 0/1 bitstream or a real sequence.
+
+    The tone is the largest in-band bin unless f_signal is given.
+    """
+    signal, noise = tone_and_noise(bits_or_y, fs, band, f_signal)
     if signal == 0:
         raise ValueError("no power at the tone")
     if noise == 0:
         raise ValueError("no noise in the band, so SNDR is unbounded")
     return float(10.0 * np.log10(signal / noise))
+
+
+def mean_sndr_db(records, fs, band, f_signal=None):
+    """SNDR in dB of several records of one tone: mean tone power over mean noise power.
+
+    Returns the SNDR and the lowest and highest SNDR of the single records.
+    """
+    if len(records) < 1:
+        raise ValueError("no records given")
+    powers = np.array([tone_and_noise(record, fs, band, f_signal) for record in records])
+    if np.any(powers[:, 0] == 0):
+        raise ValueError("no power at the tone")
+    if np.any(powers[:, 1] == 0):
+        raise ValueError("no noise in the band, so SNDR is unbounded")
+    single = 10.0 * np.log10(powers[:, 0] / powers[:, 1])
+    mean = 10.0 * np.log10(powers[:, 0].mean() / powers[:, 1].mean())
+    return float(mean), float(single.min()), float(single.max())

@@ -13,8 +13,8 @@ module modulator_model #(
     // Circuit parameters, from block simulations at one corner and sample
     parameter real GAIN_A = 1.0e12,     // DC gain of pair A with its load
     parameter real GAIN_B = 1.0e12,     // DC gain of pair B with its load
-    parameter real SETTLE_A = 0.0,      // fraction of the step left at the end of phase 1
-    parameter real SETTLE_B = 0.0,      // fraction of the step left at the end of phase 2
+    parameter real SETTLE_A = 0.0,      // fraction of the level short at the end of phase 1
+    parameter real SETTLE_B = 0.0,      // fraction of the level short at the end of phase 2
     parameter real NOISE_1 = 0.0,       // sampled noise at the input of integrator 1, V rms
     parameter real NOISE_2 = 0.0,       // sampled noise at the input of integrator 2, V rms
     parameter real OFFSET = 0.0,        // comparator offset at v2, V
@@ -61,9 +61,11 @@ module modulator_model #(
         return sigma * $dist_normal(seed, 0, NOISE_STEPS) / NOISE_STEPS;
     endfunction
 
-    // Settle a phase, leaving the given fraction of the step
-    function automatic real settle(input real old_value, input real target, input real left);
-        return target - left * (target - old_value);
+    // Settle a phase from zero, leaving the given fraction of the target
+    // The off pair holds both outputs at VDDA, so every phase starts from a zero differential
+    // output and the residual scales the whole level, not the step from the last one.
+    function automatic real settle(input real target, input real left);
+        return target * (1.0 - left);
     endfunction
 
     initial begin
@@ -78,16 +80,14 @@ module modulator_model #(
     // Integrate in phase 1: integrator 1 takes the input sampled in phase 2 and DAC 1
     always @(negedge clk) begin
         if (run && !reset) begin
-            v1 = settle(v1, LEAK_1 * v1 + GAIN_1 * A1 * (x + normal(NOISE_1) - level(dout)),
-                        SETTLE_A);
+            v1 = settle(LEAK_1 * v1 + GAIN_1 * A1 * (x + normal(NOISE_1) - level(dout)), SETTLE_A);
         end
     end
 
     // Integrate in phase 2, then decide at the rising edge and load y_d
     always @(posedge clk) begin
         if (run && !reset) begin
-            v2 = settle(v2, LEAK_2 * v2 + GAIN_2 * (A2 * (v1 + normal(NOISE_2)) - B2 * level(dout)),
-                        SETTLE_B);
+            v2 = settle(LEAK_2 * v2 + GAIN_2 * (A2 * (v1 + normal(NOISE_2)) - B2 * level(dout)), SETTLE_B);
         end
         if (run) begin
             y = (v2 >= OFFSET);

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure.bitstream import sinc2_mean
-from model.loop import simulate
+from measure.sndr import DC_BINS, TONE_BINS, tone_and_noise
+from model.loop import BAND, FS, coherent_frequency, simulate
 from model.params import (BOLTZMANN, OSR, integrator_leak, ktc_variance, model_parameters,
                           sampled_noise, summing_node_noise, write_parameters)
 from model.run_model import compile_model, run_model
@@ -117,3 +118,64 @@ def test_leaky_model_loses_resolution(tmp_path):
         bits = run_model(compile_model(str(folder)), str(folder), "dc", 256, dc=0.3)
         levels[name] = abs(sinc2_mean(bits) - 0.3)
     assert levels["leaky"] > 5 * max(levels["ideal"], 1e-4)
+
+
+def model_bits(folder, cycles, amplitude=0.0, frequency=0.0, dc=0.0, **changes):
+    """Bits of one model run with the ideal parameters and the given changes."""
+    folder.mkdir()
+    write_parameters(dict(IDEAL, **changes), folder)
+    return run_model(compile_model(str(folder)), str(folder), "run", cycles, amplitude, frequency, dc)
+
+
+def settled_loop(level, cycles, settle_1=0.0, settle_2=0.0, a1=0.5, a2=0.5, b2=0.25):
+    """Bits of the ideal loop whose integrators reach only (1 - settle) of each new level."""
+    v1 = v2 = 0.0
+    output = 1.0
+    bits = []
+    for _ in range(cycles):
+        bits.append(int(output > 0))
+        v1 = (1 - settle_1) * (v1 + a1 * (level - output))
+        v2 = (1 - settle_2) * (v2 + a2 * v1 - b2 * output)
+        output = 1.0 if v2 >= 0 else -1.0
+    return np.array(bits)
+
+
+def test_injected_noise_reaches_the_band_over_root_osr(tmp_path):
+    # A white input-referred noise of sigma volts puts (sigma / VREF)^2 / OSR of full scale
+    # into the band, less the share of the DC and tone bins that the estimate leaves out.
+    cycles = 2 ** 16
+    sigma = 8e-3
+    frequency = coherent_frequency(60.0, cycles)
+    noisy = model_bits(tmp_path / "noisy", cycles, 0.5, frequency, NOISE_1=sigma, SEED=3)
+    clean = model_bits(tmp_path / "clean", cycles, 0.5, frequency)
+    _, noise_noisy = tone_and_noise(noisy, FS, BAND, frequency)
+    _, noise_clean = tone_and_noise(clean, FS, BAND, frequency)
+    last = int(np.floor(BAND * cycles / FS))
+    counted = (last - DC_BINS + 1 - (2 * TONE_BINS + 1)) / (last + 1)
+    expected = sigma / IDEAL["VREF"] / np.sqrt(OSR) * np.sqrt(counted)
+    assert np.sqrt(noise_noisy - noise_clean) == pytest.approx(expected, rel=0.15)
+
+
+@pytest.mark.parametrize("offset, first_bit", [(1e-3, 0), (-1e-3, 1)])
+def test_offset_decides_the_first_bit(tmp_path, offset, first_bit):
+    # v2 is still zero at the first decision after RDY, so the offset alone decides it
+    bits = model_bits(tmp_path / "offset", 8, OFFSET=offset)
+    assert bits[0] == first_bit
+
+
+def test_settling_residual_scales_the_level_from_zero(tmp_path):
+    level = 0.7
+    bits = model_bits(tmp_path / "settle", 256, dc=level, SETTLE_A=0.01)
+    ideal = model_bits(tmp_path / "ideal", 256, dc=level)
+    reference = settled_loop(level, 256, settle_1=0.01)
+    assert np.array_equal(bits, reference)
+    shift = sinc2_mean(bits) - sinc2_mean(ideal)
+    assert shift == pytest.approx(sinc2_mean(reference) - sinc2_mean(settled_loop(level, 256)), abs=1e-9)
+
+    # a residual taken on the step alone would move the mean by a tenth of this
+    assert shift < -0.005
+
+
+def test_settling_residual_of_integrator_2(tmp_path):
+    bits = model_bits(tmp_path / "settle", 256, dc=-0.55, SETTLE_B=0.05)
+    assert np.array_equal(bits, settled_loop(-0.55, 256, settle_2=0.05))

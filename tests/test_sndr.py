@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.sndr import sndr_db
+from measure.sndr import mean_sndr_db, sndr_db, tone_and_noise
 from model.loop import coherent_frequency, coherent_sine, simulate
 
 FS = 1024.0
@@ -72,3 +72,29 @@ def test_garbled_sequence_fails():
     y[100] = np.nan
     with pytest.raises(ValueError, match="not finite"):
         sndr_db(y, FS, BAND, f_signal=f)
+
+
+def test_tone_and_noise_powers():
+    # a sine of amplitude 0.5 holds 0.125, and white noise s^2 puts s^2 band / (fs / 2) in the band
+    y, f = _sine_and_noise(0.5, 40.0)
+    signal, noise = tone_and_noise(y, FS, BAND, f)
+    last = int(np.floor(BAND * N / FS))
+    counted = (last - 3 - 9) / (last + 1)
+    assert signal == pytest.approx(0.125, rel=0.02)
+    assert noise == pytest.approx(0.125 * 1e-4 * counted, rel=0.1)
+
+
+def test_mean_sndr_averages_the_noise_power():
+    quiet, f = _sine_and_noise(0.5, 60.0, seed=3)
+    loud, _ = _sine_and_noise(0.5, 50.0, seed=4)
+    expected = 10 * np.log10(2 / (10 ** -6 + 10 ** -5))
+    for records in ([quiet, loud], [loud, quiet]):
+        mean, lowest, highest = mean_sndr_db(records, FS, BAND, f_signal=f)
+        assert mean == pytest.approx(expected, abs=0.5)
+        assert lowest == pytest.approx(50.0, abs=0.5)
+        assert highest == pytest.approx(60.0, abs=0.5)
+
+
+def test_mean_sndr_of_no_records_fails():
+    with pytest.raises(ValueError, match="no records"):
+        mean_sndr_db([], FS, BAND)
