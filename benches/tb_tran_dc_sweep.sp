@@ -25,14 +25,14 @@ rin in inn 10k
 cip inp 0 2p
 cin inn 0 2p
 
-* clock and power-down through kit buffers
+* device under test first, so the kit draws its mismatch as in the model's block benches
+xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
+
+* clock and power-down through kit buffers, outputs into kit buffers
 xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
 xpd pd_src 0 edge_source t=1u v0={vddd} v1=0
 xbpd pd pd_src vbench 0 sg13g2_buf_1
-
-* device under test, outputs into kit buffers
-xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
 xbdout dout_buf dout vbench 0 sg13g2_buf_1
 xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 

@@ -11,17 +11,15 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from compose import simulate, write_deck  # noqa: E402
-from measure.bitstream import edges, sample  # noqa: E402
+from measure.bitstream import edges  # noqa: E402
 from measure.settling import settling_residual  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 from model.params import summing_node_noise  # noqa: E402
 
 FIRST_CONVERSION = 62.5e-6
 
-# Comparator search: a coarse ramp over +-50 mV, then a fine one around its crossing
-COARSE = (-50e-3, 50e-3, 50)
-FINE_SPAN = 4e-3
-FINE_STROBES = 40
+# Half-width of the comparator's search, in volts
+SPAN = 0.05
 
 
 def run(deck, name, params=None):
@@ -57,8 +55,8 @@ def gain_and_noise():
 
 
 def settling_errors():
-    """Fraction of the step left at the end of the first on phase of each pair after reset."""
-    folder, _ = run("benches/tb_tran_settling.sp", "settling")
+    """Fraction of the level short at the end of the first on phase of each pair after reset."""
+    folder, _ = run("benches/model/tb_tran_settling.sp", "settling")
     data = read_wrdata(os.path.join(folder, "settling.txt"))
     t = data["time"]
     figures = {}
@@ -74,30 +72,13 @@ def settling_errors():
     return figures
 
 
-def comparator_crossing(name, low, high, strobes):
-    """Input (V) between the last 0 and the first 1 decision of one ramp."""
-    folder, _ = run("benches/model/tb_tran_comparator_offset.sp", name,
-                    {"ramp_from": f"{low:.6g}", "ramp_to": f"{high:.6g}", "strobes": strobes})
-    data = read_wrdata(os.path.join(folder, "comparator_offset.txt"), ["time", "v(clk)", "v(y)", "v(diff)"])
-    t = data["time"]
-    half = float(np.max(data["v(clk)"])) / 2
-    strobe_times = edges(t, data["v(clk)"], half)
-    if strobe_times.size < strobes:
-        raise RuntimeError(f"{name}: {strobe_times.size} strobes, {strobes} expected")
-
-    # read each decision while the strobe is high
-    decisions = sample(t, data["v(y)"], strobe_times + 0.2e-6) > half
-    inputs = sample(t, data["v(diff)"], strobe_times)
-    first = int(np.argmax(decisions))
-    if not decisions[first] or decisions[0] or not np.all(decisions[first:]):
-        raise RuntimeError(f"{name}: decisions do not change once from 0 to 1 over the ramp")
-    return float((inputs[first - 1] + inputs[first]) / 2)
-
-
 def comparator_offset():
-    coarse = comparator_crossing("comparator_coarse", *COARSE)
-    fine = comparator_crossing("comparator_fine", coarse - FINE_SPAN / 2, coarse + FINE_SPAN / 2, FINE_STROBES)
-    return {"offset_v": fine}
+    """Input (V) between the last 0 and the first 1 decision, found by bisection."""
+    _, output = run("benches/model/tb_tran_comparator_offset.sp", "comparator", {"span": SPAN})
+    threshold = printed(output, "threshold_v")
+    if not printed(output, "end_low_v") < threshold < printed(output, "end_high_v"):
+        raise RuntimeError(f"the comparator does not change from 0 to 1 within +-{SPAN} V")
+    return {"offset_v": printed(output, "offset_v")}
 
 
 def block_figures():

@@ -2,8 +2,82 @@ Open-loop gain and summing-node noise of each output pair with its integrator
 * The loop is closed through the integrator; vtp and vtn only mark the opamp inputs.
 
 .option method=gear reltol=1e-4 rshunt=1e12
-.include $ROOT/benches/loop_network.inc
-.include $ROOT/benches/loop_core.inc
+
+* supplies, bias and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbench vbench 0 {vddd}
+vidle idle 0 0
+vhalf half 0 {vdd/2}
+vib ibn 0 {vdd}
+iib ibn ibias 50n
+rib ibn ibias 1g
+ven en 0 {vddd}
+vrp refp 0 0.5
+vrn refn 0 0
+vip inp 0 0.25
+vin inn 0 0.25
+
+* blocks of the whole circuit in its order
+* The sequencer and phase generator only take their mismatch draws here, so they sit unpowered
+* on their own nets, and sources below hold the phases.
+xseq idle idle seq_en seq_run seq_rst seq_rdy idle idle sequencer
+xbias ibias en en vbp1 vbp2 vrst vdda 0 bias
+xpg idle idle idle idle idle pg_strobe pg_p1 pg_p1s pg_mza pg_ena pg_ena_b pg_p1y pg_p1yb pg_p2 pg_p2s pg_mzb
++ pg_enb pg_enb_b pg_p2y pg_p2yb pg_eq1 pg_eq2 pg_yd idle idle phasegen
+xcmp outbp outbn strobe y done vdda vddd 0 comparator
+xop vinp vinn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 vdda 0 opamp_core
+xi1 inp inn refp refn sump sumn outap outan p1 p1 enb p2 p1y p1yb eq vrst 0 integrator1
+xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2 p2y p2yb enb eq vrst vdda 0 integrator2
+
+* bench cells, idle here
+vclk clk_src 0 0
+.include $ROOT/benches/model/bench_cells.inc
+
+* phase levels: pair A on (phase 1), changed by alter for pair B
+vp1 p1 0 {vddd}
+vena ena 0 {vddd}
+vena_b ena_b 0 0
+vmza mza 0 {vddd}
+vp1y p1y 0 {vddd}
+vp1yb p1yb 0 0
+vp2 p2 0 0
+venb enb 0 0
+venb_b enb_b 0 {vddd}
+vmzb mzb 0 0
+vp2y p2y 0 0
+vp2yb p2yb 0 0
+veq eq 0 0
+vstrobe strobe 0 0
+
+* loop break at the opamp inputs
+vtp vinp sump dc 0 ac 0.5
+vtn vinn sumn dc 0 ac -0.5
+
+* DC paths of the bench: 1 kH and 1 MOhm with the vdda/2 level shift of the integrating caps,
+* because the input pair's gate current would lift the summing nodes through any resistor slow
+* enough, and 1 GOhm from the outputs to each CMFB control node, which has no port and is
+* reached by net name. All are over 1000 times slower than the loop.
+vlap outap fap 0
+lfap fap gap 1k
+rfap gap sumn 1meg
+vlan outan fan 0
+lfan fan gan 1k
+rfan gan sump 1meg
+vlbp outbp fbp 0
+lfbp fbp gbp 1k
+rfbp gbp sumn 1e15
+vlbn outbn fbn 0
+lfbn fbn gbn 1k
+rfbn gbn sump 1e15
+vcap outap cap 0
+rcap cap xop.ctla 1g
+vcan outan can 0
+rcan can xop.ctla 1g
+vcbp outbp cbp 0
+rcbp cbp xop.ctlb 1e15
+vcbn outbn cbn 0
+rcbn cbn xop.ctlb 1e15
 
 .control
 * pair A: level shifts from the bias found by a first operating point

@@ -1,44 +1,83 @@
-Comparator offset from a slow input ramp
-* The runner sets ramp_from, ramp_to and strobes. The first 1 decision places the offset.
+Comparator offset by bisection of its input
+* The runner may set span, the half-width of the search in volts.
 
 .param vcm={vdd/2}
 .param rsource=100k
 .param cload=0.6p
+.param span=50m
 
 * supplies
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-vvss vss 0 0
+vbench vbench 0 {vdd}
+vidle idle 0 0
 
-* integrator 2 outputs, one strobe every microsecond along the ramp
-.csparam tstop={11u + strobes * 1u}
+* blocks of the whole circuit in its order, up to the comparator
+* The sequencer, bias and phase generator only take their mismatch draws here, so they sit
+* unpowered on their own nets.
+xseq idle idle seq_en seq_run seq_rst seq_rdy idle idle sequencer
+xbias idle idle idle bias_vbp1 bias_vbp2 bias_vrst idle idle bias
+xpg idle idle idle idle idle pg_strobe pg_p1 pg_p1s pg_mza pg_ena pg_ena_b pg_p1y pg_p1yb pg_p2 pg_p2s pg_mzb
++ pg_enb pg_enb_b pg_p2y pg_p2yb pg_eq1 pg_eq2 pg_yd idle idle phasegen
+xcmp inp inn clk y done vdda vddd 0 comparator
+
+* bench cells
+.include $ROOT/benches/model/bench_cells.inc
+
+* integrator 2 outputs at a level set by the search
 vcommon cm 0 {vcm}
-vdiff diff 0 pwl(0 {ramp_from} 10u {ramp_from} {10u + strobes * 1u} {ramp_to})
+vdiff diff 0 0
 esourcep sourcep cm diff 0 0.5
 esourcen sourcen cm diff 0 -0.5
 rsourcep sourcep inp {rsource}
 rsourcen sourcen inn {rsource}
 cloadp inp 0 {cload}
 cloadn inn 0 {cload}
-
-* strobe through a kit buffer, a rising edge every microsecond from 10.5 us
-vstrobe strobe 0 pulse(0 {vdd} 10.5u 200p 200p 0.3u 1u)
-xbclk clk strobe vddd vss sg13g2_buf_1
-cclk clk 0 3f
-
-xdut inp inn clk y done vdda vddd vss comparator
 cy y 0 5f
 cdone done 0 5f
+cclk clk 0 3f
+
+* one strobe at 1 us through the kit buffer
+vstrobe clk_src 0 pulse(0 {vdd} 1u 200p 200p 0.3u 2u)
 
 * Keep reltol at 1e-6, as in the decision bench, so a decision near the offset follows the
 * input and not numerical error.
 .option method=gear reltol=1e-6 vntol=1e-9
-.save v(clk) v(y) v(diff)
+.save v(y)
+
+.csparam search_span={span}
+.csparam threshold={vdd/2}
 
 .control
-tran 2n $&tstop
-set wr_singlescale
-set wr_vecnames
-wrdata comparator_offset.txt v(clk) v(y) v(diff)
+* halve the interval around the first 1 decision eleven times
+set low = "-$&search_span"
+set high = "$&search_span"
+let step = 0
+while step < 11
+  let middle = ($low + $high) / 2
+  alter vdiff dc = middle
+  tran 2n 1.2u 0 40n
+  let decision = v(y)[length(v(y)) - 1]
+  if decision > threshold
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+  echo "bisection $&step: $&middle V gives $&decision V"
+  let step = step + 1
+end
+
+* check that both ends of the span decide as expected
+alter vdiff dc = -search_span
+tran 2n 1.2u 0 40n
+let end_low = v(y)[length(v(y)) - 1]
+echo "threshold_v = $&threshold"
+echo "end_low_v = $&end_low"
+alter vdiff dc = search_span
+tran 2n 1.2u 0 40n
+let end_high = v(y)[length(v(y)) - 1]
+echo "end_high_v = $&end_high"
+let offset = ($low + $high) / 2
+echo "offset_v = $&offset"
 .endc
 .end
