@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.sndr import mean_sndr_db, sndr_db, tone_and_noise
+from measure.sndr import mean_sndr_db, short_record_sndr_db, sndr_db, tone_and_noise
 from model.loop import coherent_frequency, coherent_sine, simulate
 
 FS = 1024.0
@@ -98,3 +98,41 @@ def test_mean_sndr_averages_the_noise_power():
 def test_mean_sndr_of_no_records_fails():
     with pytest.raises(ValueError, match="no records"):
         mean_sndr_db([], FS, BAND)
+
+
+def _short_record(snr_db, seed, n=2048, fs=32000.0, band=250.0, f=93.75, amplitude=0.5):
+    rng = np.random.default_rng(seed)
+    sigma = np.sqrt((amplitude ** 2 / 2) / 10 ** (snr_db / 10) * (fs / 2) / band)
+    phase = 2 * np.pi * f * np.arange(n) / fs + seed
+    return amplitude * np.sin(phase) + rng.normal(0.0, sigma, n)
+
+
+@pytest.mark.parametrize("snr", [40.0, 60.0])
+def test_short_record_sine_in_white_noise(snr):
+    results = [short_record_sndr_db(_short_record(snr, seed), 32000.0, 250.0, 93.75) for seed in range(20)]
+    assert np.mean(results) == pytest.approx(snr, abs=0.7)
+    assert np.std(results) < 2.0
+
+
+def test_short_record_sees_twice_the_noise():
+    quiet = _short_record(50.0, 1)
+    noise = quiet - 0.5 * np.sin(2 * np.pi * 93.75 * np.arange(2048) / 32000.0 + 1)
+    loud = quiet + noise
+    change = short_record_sndr_db(loud, 32000.0, 250.0, 93.75) - short_record_sndr_db(quiet, 32000.0, 250.0, 93.75)
+    assert change == pytest.approx(-6.02, abs=0.05)
+
+
+def test_short_record_tone_at_the_wrong_place():
+    assert short_record_sndr_db(_short_record(50.0, 1), 32000.0, 250.0, 171.875) < 0.0
+
+
+def test_short_record_too_short_fails():
+    with pytest.raises(ValueError, match="too short"):
+        short_record_sndr_db(_short_record(50.0, 1, n=1024), 32000.0, 250.0, 93.75)
+
+
+def test_short_record_garbled_fails():
+    y = _short_record(50.0, 1)
+    y[7] = np.inf
+    with pytest.raises(ValueError, match="not finite"):
+        short_record_sndr_db(y, 32000.0, 250.0, 93.75)
