@@ -18,6 +18,10 @@ module modulator_model #(
     parameter real NOISE_1 = 0.0,       // sampled noise at the input of integrator 1, V rms
     parameter real NOISE_2 = 0.0,       // sampled noise at the input of integrator 2, V rms
     parameter real OFFSET = 0.0,        // comparator offset at v2, V
+    parameter real EXTRA_LEAK_1 = 0.0,  // leak of integrator 1 per cycle beyond its gain's
+    parameter real EXTRA_LEAK_2 = 0.0,  // leak of integrator 2 per cycle beyond its gain's
+    parameter real MEMORY_1 = 0.0,      // step of v1 for a previous bit of 1, V (the opposite for 0)
+    parameter real MEMORY_2 = 0.0,      // step of v2 for a previous bit of 1, V (the opposite for 0)
     parameter real VREF = 0.5,          // DAC level, VREFP - VREFN
     parameter integer SEED = 1
 ) (
@@ -40,7 +44,7 @@ module modulator_model #(
 
     logic en, run, reset;
     real v1, v2, x;
-    logic y;
+    logic y, previous;
     integer seed;
 
     sequencer sequencer (
@@ -74,20 +78,24 @@ module modulator_model #(
         v2 = 0.0;
         x = 0.0;
         y = 1'b0;
+        previous = 1'b0;
         dout = 1'b0;
     end
 
     // Integrate in phase 1: integrator 1 takes the input sampled in phase 2 and DAC 1
     always @(negedge clk) begin
         if (run && !reset) begin
-            v1 = settle(LEAK_1 * v1 + GAIN_1 * A1 * (x + normal(NOISE_1) - level(dout)), SETTLE_A);
+            v1 = settle(LEAK_1 * (1.0 - EXTRA_LEAK_1) * v1 + GAIN_1 * A1 * (x + normal(NOISE_1) - level(dout))
+                        + MEMORY_1 * level(previous) / VREF, SETTLE_A);
         end
     end
 
     // Integrate in phase 2, then decide at the rising edge and load y_d
     always @(posedge clk) begin
         if (run && !reset) begin
-            v2 = settle(LEAK_2 * v2 + GAIN_2 * (A2 * (v1 + normal(NOISE_2)) - B2 * level(dout)), SETTLE_B);
+            v2 = settle(LEAK_2 * (1.0 - EXTRA_LEAK_2) * v2 + GAIN_2 * (A2 * (v1 + normal(NOISE_2)) - B2 * level(dout))
+                        + MEMORY_2 * level(previous) / VREF, SETTLE_B);
+            previous = dout;
         end
         if (run) begin
             y = (v2 >= OFFSET);
@@ -105,6 +113,7 @@ module modulator_model #(
     always @(posedge reset or posedge pd) begin
         v1 = 0.0;
         v2 = 0.0;
+        previous = 1'b0;
     end
 
 endmodule

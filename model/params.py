@@ -25,7 +25,11 @@ THERMAL_FROM = 20e3
 FLICKER_FROM = 0.5
 
 # Order of the parameters in params.svh
-SV_NAMES = ("GAIN_A", "GAIN_B", "SETTLE_A", "SETTLE_B", "NOISE_1", "NOISE_2", "OFFSET", "VREF", "SEED")
+SV_NAMES = ("GAIN_A", "GAIN_B", "SETTLE_A", "SETTLE_B", "NOISE_1", "NOISE_2", "OFFSET", "EXTRA_LEAK_1",
+            "EXTRA_LEAK_2", "MEMORY_1", "MEMORY_2", "VREF", "SEED")
+
+# Terms of the charge equations that no block bench gives; zero unless a whole-circuit fit sets them
+CHARGE_TERMS = {"EXTRA_LEAK_1": 0.0, "EXTRA_LEAK_2": 0.0, "MEMORY_1": 0.0, "MEMORY_2": 0.0}
 
 
 def ktc_variance(temp_c, switched, signal):
@@ -106,6 +110,7 @@ def model_parameters(figures, temp_c, seed=1, vref=0.5):
         "NOISE_1": noise_1,
         "NOISE_2": noise_2,
         "OFFSET": figures["offset_v"],
+        **CHARGE_TERMS,
         "VREF": vref,
         "SEED": int(seed),
     }
@@ -125,7 +130,9 @@ def write_parameters(parameters, folder):
     folder = Path(folder)
     lines = ["// Model parameters of this run, written by model/params.py"]
     for name in SV_NAMES:
-        value = parameters[name]
+        value = parameters.get(name, CHARGE_TERMS.get(name))
+        if value is None:
+            raise ValueError(f"parameter {name} is missing")
         if name == "SEED":
             lines.append(f"localparam integer {name} = {int(value)};")
         else:

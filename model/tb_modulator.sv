@@ -29,6 +29,10 @@ module tb_modulator;
         .NOISE_1 (NOISE_1),
         .NOISE_2 (NOISE_2),
         .OFFSET  (OFFSET),
+        .EXTRA_LEAK_1(EXTRA_LEAK_1),
+        .EXTRA_LEAK_2(EXTRA_LEAK_2),
+        .MEMORY_1(MEMORY_1),
+        .MEMORY_2(MEMORY_2),
         .VREF    (VREF),
         .SEED    (SEED)
     ) dut (

@@ -12,7 +12,8 @@ from model.run_model import compile_model, run_model
 
 FREQUENCY = np.logspace(0, 8, 801)
 IDEAL = {"GAIN_A": 1e12, "GAIN_B": 1e12, "SETTLE_A": 0.0, "SETTLE_B": 0.0, "NOISE_1": 0.0,
-         "NOISE_2": 0.0, "OFFSET": 0.0, "VREF": 0.5, "SEED": 1}
+         "NOISE_2": 0.0, "OFFSET": 0.0, "EXTRA_LEAK_1": 0.0, "EXTRA_LEAK_2": 0.0, "MEMORY_1": 0.0,
+         "MEMORY_2": 0.0, "VREF": 0.5, "SEED": 1}
 
 
 def figures(**changes):
@@ -127,15 +128,18 @@ def model_bits(folder, cycles, amplitude=0.0, frequency=0.0, dc=0.0, **changes):
     return run_model(compile_model(str(folder)), str(folder), "run", cycles, amplitude, frequency, dc)
 
 
-def settled_loop(level, cycles, settle_1=0.0, settle_2=0.0, a1=0.5, a2=0.5, b2=0.25):
-    """Bits of the ideal loop whose integrators reach only (1 - settle) of each new level."""
+def settled_loop(level, cycles, settle_1=0.0, settle_2=0.0, leak_1=0.0, leak_2=0.0, memory_1=0.0,
+                 memory_2=0.0, a1=0.5, a2=0.5, b2=0.25):
+    """Bits of the loop in full-scale units, whose integrators reach only (1 - settle) of each
+    new level, lose leak of their state a cycle and step by memory times the previous bit."""
     v1 = v2 = 0.0
-    output = 1.0
+    output, previous = 1.0, -1.0
     bits = []
     for _ in range(cycles):
         bits.append(int(output > 0))
-        v1 = (1 - settle_1) * (v1 + a1 * (level - output))
-        v2 = (1 - settle_2) * (v2 + a2 * v1 - b2 * output)
+        v1 = (1 - settle_1) * ((1 - leak_1) * v1 + a1 * (level - output) + memory_1 * previous)
+        v2 = (1 - settle_2) * ((1 - leak_2) * v2 + a2 * v1 - b2 * output + memory_2 * previous)
+        previous = output
         output = 1.0 if v2 >= 0 else -1.0
     return np.array(bits)
 
@@ -179,3 +183,13 @@ def test_settling_residual_scales_the_level_from_zero(tmp_path):
 def test_settling_residual_of_integrator_2(tmp_path):
     bits = model_bits(tmp_path / "settle", 256, dc=-0.55, SETTLE_B=0.05)
     assert np.array_equal(bits, settled_loop(-0.55, 256, settle_2=0.05))
+
+
+def test_charge_terms_of_a_whole_circuit_fit(tmp_path):
+    # MEMORY is in volts of the state, so it is MEMORY / VREF in full-scale units
+    bits = model_bits(tmp_path / "terms", 512, dc=0.41, EXTRA_LEAK_1=0.004, EXTRA_LEAK_2=0.02,
+                      MEMORY_1=2e-3, MEMORY_2=-3e-3)
+    reference = settled_loop(0.41, 512, leak_1=0.004, leak_2=0.02, memory_1=2e-3 / 0.5, memory_2=-3e-3 / 0.5)
+    assert np.array_equal(bits, reference)
+    assert not np.array_equal(reference, settled_loop(0.41, 512, leak_1=0.004, leak_2=0.02,
+                                                      memory_1=-2e-3 / 0.5, memory_2=-3e-3 / 0.5))
