@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Peak SNDR of the real-number model with the block parameters of one corner and sample."""
+"""Peak SNDR of the real-number model with the block parameters of one corner and sample.
+
+Each amplitude is converted with several noise seeds, and the SNDR is the tone power over the
+mean in-band noise of those records, because a single noisy record scatters by about a decibel.
+"""
 import os
 import sys
 
@@ -9,7 +13,7 @@ from scipy.signal.windows import blackmanharris
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from blocks import block_figures  # noqa: E402
 
-from measure.sndr import sndr_db  # noqa: E402
+from measure.sndr import mean_sndr_db  # noqa: E402
 from model.loop import BAND, FS, SAMPLES, coherent_frequency, peak_sqnr  # noqa: E402
 from model.params import (C_I1, C_I2, SWITCHED_1, SWITCHED_2, integrator_leak,  # noqa: E402
                           model_parameters, noise_budget, write_parameters)
@@ -17,7 +21,7 @@ from model.run_model import compile_model, run_model  # noqa: E402
 
 AMPLITUDES_DBFS = np.arange(-14.0, -0.99, 0.5)
 F_TONE = 60.0
-NOISE_SEED = 1
+NOISE_SEEDS = (1, 2, 3, 4)
 
 
 def spectrum(bits):
@@ -37,7 +41,7 @@ def main():
 
     # simulate the blocks and set the parameters
     figures = block_figures()
-    parameters = model_parameters(figures, temp_c, seed=NOISE_SEED)
+    parameters = model_parameters(figures, temp_c, seed=NOISE_SEEDS[0])
     write_parameters(parameters, folder)
     budget = noise_budget(figures, temp_c)
     print(f"gain_a_db = {figures['gain_a_db']:.3f}")
@@ -55,26 +59,45 @@ def main():
     print(f"noise_1_per_cycle_uv = {1e6 * parameters['NOISE_1']:.1f}")
     print(f"noise_2_per_cycle_uv = {1e6 * parameters['NOISE_2']:.1f}")
 
-    # sweep the amplitude of a coherent tone
+    # compile one model for each noise seed
     try:
-        image = compile_model(folder)
+        images = {}
+        for seed in NOISE_SEEDS:
+            seed_folder = os.path.join(folder, f"seed_{seed}")
+            os.makedirs(seed_folder, exist_ok=True)
+            write_parameters(dict(parameters, SEED=seed), seed_folder)
+            images[seed] = (compile_model(seed_folder), seed_folder)
+
+        # sweep the amplitude of a coherent tone, every seed at each amplitude
         frequency = coherent_frequency(F_TONE)
-        results = []
+        results, lowest, highest, single = [], [], [], []
         for amplitude_dbfs in AMPLITUDES_DBFS:
             amplitude = 10 ** (amplitude_dbfs / 20)
-            bits = run_model(image, folder, f"sine_{amplitude_dbfs:+.1f}", SAMPLES, amplitude, frequency)
-            results.append(sndr_db(bits, FS, BAND, f_signal=frequency))
-            print(f"sndr_model: {amplitude_dbfs:+.1f} dBFS, {results[-1]:.2f} dB", flush=True)
-    except RuntimeError as error:
+            records = [run_model(image, seed_folder, f"sine_{amplitude_dbfs:+.1f}", SAMPLES, amplitude, frequency)
+                       for image, seed_folder in images.values()]
+            mean, low, high = mean_sndr_db(records, FS, BAND, f_signal=frequency)
+            results.append(mean)
+            lowest.append(low)
+            highest.append(high)
+            single.append([mean_sndr_db([record], FS, BAND, f_signal=frequency)[0] for record in records])
+            print(f"sndr_model: {amplitude_dbfs:+.1f} dBFS, {mean:.2f} dB (records {low:.2f} to {high:.2f})",
+                  flush=True)
+    except (RuntimeError, ValueError) as error:
         sys.exit(f"sndr_model: {error}")
     results = np.array(results)
+    single = np.array(single)
     best = int(np.argmax(results))
 
     # keep the sweep and the spectrum at the peak
     with open(os.path.join(folder, "sweep.csv"), "w") as handle:
         handle.write("amplitude_dbfs,sndr_db\n")
         handle.writelines(f"{a:.2f},{s:.4f}\n" for a, s in zip(AMPLITUDES_DBFS, results))
-    peak_bits = np.loadtxt(os.path.join(folder, f"sine_{AMPLITUDES_DBFS[best]:+.1f}.bits"), dtype=int)
+    with open(os.path.join(folder, "sweep_records.csv"), "w") as handle:
+        handle.write("amplitude_dbfs," + ",".join(f"seed_{seed}_db" for seed in NOISE_SEEDS) + "\n")
+        handle.writelines(f"{a:.2f}," + ",".join(f"{value:.4f}" for value in row) + "\n"
+                          for a, row in zip(AMPLITUDES_DBFS, single))
+    peak_folder = images[NOISE_SEEDS[0]][1]
+    peak_bits = np.loadtxt(os.path.join(peak_folder, f"sine_{AMPLITUDES_DBFS[best]:+.1f}.bits"), dtype=int)
     frequencies, power = spectrum(peak_bits)
     with open(os.path.join(folder, "spectrum.csv"), "w") as handle:
         handle.write("frequency_hz,power_dbfs\n")
@@ -83,7 +106,12 @@ def main():
     # compare with the ideal loop
     ideal, _ = peak_sqnr(10 ** (AMPLITUDES_DBFS / 20))
     print(f"ideal_peak_sqnr_db = {ideal:.2f}")
+    print(f"noise_seeds = {len(NOISE_SEEDS)}")
     print(f"peak_amplitude_dbfs = {AMPLITUDES_DBFS[best]:.1f}")
+    print(f"peak_records_low_db = {lowest[best]:.2f}")
+    print(f"peak_records_high_db = {highest[best]:.2f}")
+    print(f"peak_single_seed_low_db = {single.max(axis=0).min():.2f}")
+    print(f"peak_single_seed_high_db = {single.max(axis=0).max():.2f}")
     print(f"peak_sndr_db = {results[best]:.2f}")
 
 
