@@ -321,9 +321,9 @@ def report(path, command, out):
         "the difference matters.",
         "",
         f"You start the full run with ``make sine-run`` ({FULL_CYCLES} cycles unless ``SINE_CYCLES`` says "
-        "otherwise), which rewrites this page. A short count such as ``SINE_CYCLES=64`` proves the bench, "
-        "the fit and the model runs in minutes, but resolves no noise in the band, so it writes its page "
-        "elsewhere (``SINE_DOC``) and ends with an error.",
+        "otherwise), which rewrites this page (``SINE_DOC`` names another). A short count such as "
+        "``SINE_CYCLES=64`` proves the bench, the fit and the model runs in minutes, but resolves no noise "
+        "in the band, so its page holds the fit alone and the target ends with an error.",
         "",
     ]
     if "cpu_s_per_cycle" in figures:
