@@ -37,3 +37,21 @@ amplitudes jumped by about 0.5 dB and the peak moved by about 1 dB with the seed
 Fix: sndr_model converts each amplitude with four noise seeds and divides the tone power by the mean
 in-band noise power of the four records. It prints the lowest and highest record at the peak and the
 lowest and highest single-seed peak beside the peak of the mean.
+
+The averaged peaks of the clean circuit (opamp_core extracted, every other block from its
+schematic, `signoff sim signoff/modulator.toml sndr_model --corner CORNER --samples 0`, revision
+952c484) and of the planted first-stage load fault (its patch applied to a copy of the same revision,
+rebuilt with `make netlists layout`) are given below, with the lowest and highest single-seed peak.
+
+| Corner | Clean circuit | Single seeds | With the load fault | Single seeds |
+|---|---|---|---|---|
+| tt_1p20V_27C | 68.24 dB | 68.28 to 68.61 dB | 65.88 dB | 65.65 to 66.29 dB |
+| ss_1p08V_0C | 68.26 dB | 68.13 to 68.92 dB | 65.69 dB | 65.60 to 66.13 dB |
+| ss_1p08V_70C | 67.90 dB | 67.93 to 68.47 dB | 64.94 dB | 64.89 to 65.17 dB |
+| ff_1p32V_70C | 68.12 dB | 68.19 to 68.67 dB | 66.89 dB | 66.85 to 67.60 dB |
+
+The fault is still caught against the 66 dB row, at three corners and by 0.12 dB at typical, 0.31 dB
+at ss_1p08V_0C and 1.06 dB at ss_1p08V_70C. At ff_1p32V_70C it passes by 0.89 dB. With a single seed
+it would have passed at typical for some seeds, so the averaged figure is the one to trust, and the
+margin by which the fault is caught at typical is thin.
+
