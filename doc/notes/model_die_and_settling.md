@@ -40,7 +40,7 @@ lowest and highest single-seed peak beside the peak of the mean.
 
 The averaged peaks of the clean circuit (opamp_core extracted, every other block from its
 schematic, `signoff sim signoff/modulator.toml sndr_model --corner CORNER --samples 0`, revision
-952c484) and of the planted first-stage load fault (its patch applied to a copy of the same revision,
+952c484) and of the planted first-stage load fault (its patch applied to a copy of revision 586324f, whose model and benches are the same,
 rebuilt with `make netlists layout`) are given below, with the lowest and highest single-seed peak.
 
 | Corner | Clean circuit | Single seeds | With the load fault | Single seeds |
