@@ -3,7 +3,7 @@
 # Device sizes (um), following blocks/opamp/opamp.sch and blocks/cmfb/cmfb.sch
 set tail_w 1.0;     set tail_l 2.0;  set tail_units 6
 set input_w 4.0;    set input_l 2.0
-set diode_w 1.2;    set cross_w 1.05; set load_l 4.0
+set diode_w 1.2;    set cross_w 1.06; set load_l 4.0
 set gate_w 0.3;     set gate_l 0.13
 set hold_w 0.15;    set hold_l 0.13
 set driver_w 2.8;   set driver_l 4.0

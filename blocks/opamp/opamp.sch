@@ -46,19 +46,19 @@ C {lab_pin.sym} 1640 100 0 0 {name=l14 lab=o1p}
 C {lab_pin.sym} 1680 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1680 100 0 1 {name=l16 lab=vss}
 T {diode half of the load sets the output CM, area for mismatch} 1730 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=M4 l=4u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=M4 l=4u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l17 lab=o1p}
 C {lab_pin.sym} 80 260 0 0 {name=l18 lab=o1n}
 C {lab_pin.sym} 120 290 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 260 0 1 {name=l20 lab=vss}
-T {cross half at 0.875 of the diode, drawn as two 0.525 um halves} 170 300 0 0 0.2 0.2 {}
+T {cross half at 0.88 of the diode, drawn as two 0.53 um halves} 170 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M5 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l21 lab=o1n}
 C {lab_pin.sym} 600 260 0 0 {name=l22 lab=o1n}
 C {lab_pin.sym} 640 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 640 260 0 1 {name=l24 lab=vss}
 T {matched to M3} 690 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=M6 l=4u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=M6 l=4u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 230 0 1 {name=l25 lab=o1n}
 C {lab_pin.sym} 1120 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 1160 290 0 1 {name=l27 lab=vss}
