@@ -3,7 +3,9 @@
 import argparse
 import itertools
 import math
+import os
 import re
+from collections import Counter
 import sys
 from pathlib import Path
 
@@ -47,6 +49,7 @@ def read_instances(path):
 
     # read each use with its transform and box
     centres = {}
+    cells = Counter()
     name = transform = None
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -58,6 +61,7 @@ def read_instances(path):
             if len(words) < 3:
                 raise ValueError(f"{path}:{number}: use without an instance name")
             name, transform = words[2], None
+            cells[re.sub(r"_[A-Z0-9]+$", "", words[1])] += 1
         elif words[0] == "transform" and name:
             try:
                 transform = [int(word) for word in words[1:7]]
@@ -82,7 +86,33 @@ def read_instances(path):
         raise ValueError(f"{path}: {name} has no box")
     if not centres:
         raise ValueError(f"{path}: no instances")
-    return centres
+    return centres, cells
+
+
+def extracted_devices(path, cell):
+    """Count the devices of each model in one subcircuit of an extracted netlist."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+    models = Counter()
+    inside = found = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1:2] == [cell]:
+            inside = found = True
+        elif inside and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            model = next((word for word in words[1:] if re.match(r"(sg13_lv_[np]mos|cap_cmim)$", word)), None)
+            if model:
+                models[model] += 1
+    if not found or inside:
+        raise ValueError(f"{path}: no complete subcircuit {cell}")
+    return models
 
 
 def centroid_offset(centres, sides):
@@ -99,11 +129,25 @@ def centroid_offset(centres, sides):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("layout", help="Magic .mag file of the drawn cell")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist of the same cell (default: the sign-off's $SIGNOFF_NETLIST)")
+    parser.add_argument("--cell", default="opamp_core")
     options = parser.parse_args(argv)
 
     try:
-        centres = read_instances(options.layout)
+        centres, cells = read_instances(options.layout)
         print(f"centroid: {len(centres)} instances in {options.layout}")
+
+        # check that the layout read is the one extracted
+        if options.netlist:
+            devices = extracted_devices(options.netlist, options.cell)
+            if devices != +cells:
+                raise ValueError(f"{options.layout} places {dict(cells)} but {options.netlist} "
+                                 f"holds {dict(devices)}, so the layout is not the extracted one")
+            print(f"centroid: the same {sum(devices.values())} devices as {options.netlist}")
+        else:
+            print("centroid: no extracted netlist given, so the device count is not compared")
+
         for group, sides in GROUPS.items():
             print(f"{group}_um = {centroid_offset(centres, sides):.3f}")
     except ValueError as error:
