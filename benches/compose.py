@@ -1,56 +1,162 @@
 #!/usr/bin/env python3
 """Run a bench deck on the cells and corner that the sign-off hands over."""
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 FAILURES = ("error", "timestep too small", "aborted", "no convergence", "singular matrix")
 
+# ngspice's last resort for an operating point: a short transient whose end need not be a DC
+# solution. It prints these notes and exits as if nothing had happened.
+FALLBACK = ("transient op started", "transient op finished")
 
-def write_deck(source, folder, params=None):
-    """Title first, then the sign-off's models and cells, any parameters, then the bench body."""
+SETTLE_CONTROL = """.control
+tran {step} {stop} {start} {step}
+set wr_vecnames
+set wr_singlescale
+wrdata settled.txt all
+.endc
+"""
+
+
+def split_deck(source):
+    """Title line and body of a deck, with $ROOT filled in."""
     with open(source) as handle:
         title, body = handle.readline(), handle.read()
-    body = body.replace("$ROOT", ROOT)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as handle:
+    return title, body.replace("$ROOT", ROOT)
+
+
+def write_deck(path, title, body, params=None, includes=()):
+    """Title first, then the sign-off's models and cells, any parameters and includes, then the body."""
+    with open(path, "w") as handle:
         handle.write(title)
         handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n")
         for name, value in (params or {}).items():
             handle.write(f".param {name}={value}\n")
+        for include in includes:
+            handle.write(f".include {include}\n")
         handle.write(body)
-    return deck
+    return path
 
 
-def simulate(deck, folder):
+def log_failures(log, allow_fallback=False):
+    """Lines of an ngspice log that void the run."""
+    words = FAILURES if allow_fallback else FAILURES + FALLBACK
+    return [line.strip() for line in log.splitlines() if any(word in line.lower() for word in words)]
+
+
+def simulate(deck, folder, log_name="ngspice.log", allow_fallback=False):
     """One ngspice run; returns its printed output, or exits with the reason when it stopped short."""
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+    with open(os.path.join(folder, log_name), "w") as handle:
         handle.write(log)
-    bad = [line.strip() for line in log.splitlines() if any(word in line.lower() for word in FAILURES)]
+    bad = log_failures(log, allow_fallback)
+    if any(word in line.lower() for line in bad for word in FALLBACK):
+        sys.exit(f"compose: the operating point came from ngspice's transient fallback, "
+                 f"so it need not be a DC solution, see {log_name}")
     if result.returncode != 0 or bad:
         sys.exit(f"compose: ngspice stopped short ({'; '.join(bad[:2]) or f'exit {result.returncode}'}), "
-                 "see ngspice.log")
+                 f"see {log_name}")
     return result.stdout
+
+
+def nodeset_lines(path):
+    """A .nodeset line for every node voltage in the last row of a wrdata file."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from error
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no data row")
+    header, last = rows[0], rows[-1]
+    if len(last) != len(header):
+        raise ValueError(f"{path}: {len(last)} columns in the last row, header names {len(header)}")
+
+    # keep plain node voltages
+    # Branch currents and the internal nodes of OSDI devices carry a '#' and take no nodeset.
+    lines, seen = [], set()
+    for name, field in zip(header, last):
+        if name == "time" or "#" in name or name in seen:
+            continue
+        if not re.fullmatch(r"[A-Za-z0-9_.:\[\]]+", name):
+            raise ValueError(f"{path}: '{name}' is no node name")
+        try:
+            value = float(field)
+        except ValueError:
+            raise ValueError(f"{path}: value of {name} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: value of {name} is not finite")
+        seen.add(name)
+        lines.append(f".nodeset v({name})={value:.9g}")
+    if not lines:
+        raise ValueError(f"{path}: no node voltage")
+    return lines
+
+
+def settle(title, body, params, folder, tag, stop):
+    """Nodesets from the end of a transient of the bench circuit that has settled for `stop` seconds.
+
+    The transient's own start may come from the fallback, which is why only its end is used, and
+    only as the starting guess of an operating point that must then converge on its own.
+    """
+    step = stop / 300
+    control = SETTLE_CONTROL.format(step=f"{step:.6g}", stop=f"{stop:.6g}", start=f"{stop - 10 * step:.6g}")
+    settled = re.sub(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?", control, body)
+    if settled == body:
+        raise SystemExit("compose: the deck has no .control section to replace for the settling run")
+    deck = write_deck(os.path.join(folder, f"settle{tag}.sp"), title, settled, params)
+    simulate(deck, folder, f"ngspice_settle{tag}.log", allow_fallback=True)
+    try:
+        lines = nodeset_lines(os.path.join(folder, "settled.txt"))
+    except ValueError as error:
+        raise SystemExit(f"compose: settling run: {error}") from None
+    path = os.path.join(folder, f"nodeset{tag}.inc")
+    with open(path, "w") as handle:
+        handle.write("* Node voltages at the end of the settling run\n" + "\n".join(lines) + "\n")
+    print(f"compose: settled {stop:g} s{tag and ' for ' + tag.strip('_')}, {len(lines)} nodesets", flush=True)
+    return path
+
+
+def parse_params(text):
+    """'name=value name=value' as a dict."""
+    params = {}
+    for item in text.split():
+        name, equals, value = item.partition("=")
+        if not equals or not name or not value:
+            raise SystemExit(f"compose: '{item}' is not name=value")
+        params[name] = value
+    return params
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--post", help="script that reads the run folder and prints figures")
+    parser.add_argument("--settle", type=float, metavar="SECONDS",
+                        help="start the operating point from the end of a settling transient this long")
+    parser.add_argument("--each", action="append", metavar="PARAMS",
+                        help="run the deck once more with these .param values ('name=value ...')")
     options = parser.parse_args()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if name not in os.environ:
             sys.exit(f"compose: {name} is not set; run this through the sign-off")
     folder = os.environ["SIGNOFF_DIR"]
+    title, body = split_deck(options.deck)
+    runs = [parse_params(text) for text in options.each] if options.each else [{}]
 
-    # run the deck once
+    # run the deck once for each parameter set
     print(f"compose: {options.deck}", flush=True)
-    output = simulate(write_deck(options.deck, folder), folder)
-    sys.stdout.write(output)
+    for params in runs:
+        tag = "".join(f"_{name}{value}" for name, value in params.items())
+        includes = [settle(title, body, params, folder, tag, options.settle)] if options.settle else []
+        deck = write_deck(os.path.join(folder, f"run{tag}.sp"), title, body, params, includes)
+        sys.stdout.write(simulate(deck, folder, f"ngspice{tag}.log"))
 
     # hand the run folder to the measurement script
     if options.post:

@@ -1,0 +1,57 @@
+# Bench runner tests
+
+import importlib.util
+import subprocess
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import ROOT
+
+spec = importlib.util.spec_from_file_location("compose", ROOT / "benches" / "compose.py")
+compose = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(compose)
+
+
+def test_transient_fallback_voids_the_run(cases):
+    log = (cases / "op_transient_fallback.log").read_text()
+    bad = compose.log_failures(log)
+    assert "Note: Transient op started" in bad
+    assert "Note: Transient op finished successfully" in bad
+    assert compose.log_failures(log, allow_fallback=True) == []
+
+
+def test_gmin_stepping_is_a_dc_point(cases):
+    assert compose.log_failures((cases / "op_gmin_stepping.log").read_text()) == []
+
+
+def test_simulate_stops_on_the_fallback(cases, tmp_path, monkeypatch):
+    log = (cases / "op_transient_fallback.log").read_text()
+
+    # stand in for ngspice with a run that exits cleanly
+    def fake_run(command, **options):
+        return SimpleNamespace(returncode=0, stdout="vos_mv = -45.3\n", stderr=log)
+
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    with pytest.raises(SystemExit, match="transient fallback"):
+        compose.simulate("run.sp", str(tmp_path))
+    assert (tmp_path / "ngspice.log").read_text().endswith(log)
+    assert compose.simulate("run.sp", str(tmp_path), allow_fallback=True) == "vos_mv = -45.3\n"
+
+
+def test_nodesets_come_from_the_last_row(cases):
+    lines = compose.nodeset_lines(cases / "settled_nodes.txt")
+    assert lines == [".nodeset v(out)=0.6", ".nodeset v(xop.tail)=0.85"]
+
+
+@pytest.mark.parametrize("name", ["settled_short_row.txt", "settled_garbled.txt", "missing.txt",
+                                  "settled_header_only.txt", "one_row.txt"])
+def test_bad_settled_file_fails(cases, name):
+    with pytest.raises(ValueError):
+        compose.nodeset_lines(cases / name)
+
+
+def test_params_must_be_name_value():
+    assert compose.parse_params("phase=2 entry=1") == {"phase": "2", "entry": "1"}
+    with pytest.raises(SystemExit):
+        compose.parse_params("phase")
