@@ -3,12 +3,13 @@
 
 xop vinp vinn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 vdda 0 opamp_core
 
-* 1 GOhm from the outputs to each control node
-vcap outap cap 0
-rcap cap xop.ctla 1g
-vcan outan can 0
-rcan can xop.ctla 1g
-vcbp outbp cbp 0
-rcbp cbp xop.ctlb 1e15
-vcbn outbn cbn 0
-rcbn cbn xop.ctlb 1e15
+* 1 GOhm from the outputs to each control node, shifted by vdda/2 - vbp2
+.param ctl_a={1g*(2-phase)+1e15*(phase-1)} ctl_b={1g*(phase-1)+1e15*(2-phase)}
+ecap cap outap vbp2 half 1
+rcap cap xop.ctla {ctl_a}
+ecan can outan vbp2 half 1
+rcan can xop.ctla {ctl_a}
+ecbp cbp outbp vbp2 half 1
+rcbp cbp xop.ctlb {ctl_b}
+ecbn cbn outbn vbp2 half 1
+rcbn cbn xop.ctlb {ctl_b}

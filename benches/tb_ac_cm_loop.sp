@@ -1,91 +1,66 @@
-Common-mode loop gain of each output pair with its dynamic CMFB
+Common-mode loop gain of one output pair with its dynamic CMFB
 * Loop broken between each CMFB and the load gates of its pair. A margin read
-* at an operating point outside the output swing is reported as zero.
+* at an operating point outside the output swing is reported as zero. The
+* parameter phase picks the pair (1 for A, 2 for B), and compose.py --settle
+* starts the operating point from the end of a settling transient.
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* Lower gmin than the default 1e-12 S: with it, Newton failed on some mismatch samples even
+* from a settled start.
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 .include $ROOT/benches/loop_network.inc
 .include $ROOT/benches/loop_split.inc
 
-* The drawn core joins each CMFB output to its load gates in one net, where no
-* source can break the loop, so this bench reads the schematic cells.
+* This bench simulates the opamp and CMFB schematics, not the extracted core. The
+* drawn core joins each CMFB output to its load gates in one net, where no source
+* can break the loop, so its margins are schematic figures.
 .include $ROOT/build/blocks/opamp.spice
 .include $ROOT/build/blocks/cmfb.spice
 
 .control
-* pair A: level shifts from the bias found by a first operating point
+* check the operating point
 op
-let high = v(vddd)
-let shift = v(half)
-let cmshift = v(half) - v(vbp2)
-set high = "$&high"
-set shift = "$&shift"
-set cmshift = "$&cmshift"
-alter vlap dc = $shift
-alter vlan dc = $shift
-alter vcap dc = $cmshift
-alter vcan dc = $cmshift
-op
-let cm = (v(outap) + v(outan)) / 2
-let diff_mv = 1000 * abs(v(outap) - v(outan))
+let first = v(phase_level) lt 1.5
+set first = "$&first"
+if $first
+  let cm = (v(outap) + v(outan)) / 2
+  let diff_mv = 1000 * abs(v(outap) - v(outan))
+else
+  let cm = (v(outbp) + v(outbn)) / 2
+  let diff_mv = 1000 * abs(v(outbp) - v(outbn))
+end
 let opok = (cm gt 0.3) * (cm lt v(vdda) - 0.3) * (diff_mv lt 300)
-echo "op_cm_a_v = $&cm"
-echo "op_diff_a_mv = $&diff_mv"
 set okflag = "$&opok"
+if $first
+  echo "op_cm_a_v = $&cm"
+  echo "op_diff_a_mv = $&diff_mv"
+else
+  echo "op_cm_b_v = $&cm"
+  echo "op_diff_b_mv = $&diff_mv"
+end
+
+* open the common-mode loop
 alter vtp acmag = 0
 alter vtn acmag = 0
-alter vbka acmag = 1
 ac dec 40 10 100meg
-let loop = -v(ctla_f) / v(ctla)
+if $first
+  let loop = -v(ctla_f) / v(ctla)
+else
+  let loop = -v(ctlb_f) / v(ctlb)
+end
 let mag = db(loop)
 let phase = 180 * cph(loop) / pi
 meas ac fc when mag=0
 meas ac crossing find phase when mag=0
-let fc_cm_a_khz = fc / 1000
-let pm_cm_a_deg = (180 + crossing) * $okflag
-echo "fc_cm_a_khz = $&fc_cm_a_khz"
-echo "pm_cm_a_deg = $&pm_cm_a_deg"
+let fc_khz = fc / 1000
+let pm_deg = (180 + crossing) * $okflag
 
-* pair B: phase 2 levels
-alter vp1 dc = 0
-alter vena dc = 0
-alter vena_b dc = $high
-alter vmza dc = 0
-alter vp1y dc = 0
-alter vp2 dc = $high
-alter venb dc = $high
-alter venb_b dc = 0
-alter vmzb dc = $high
-alter vp2y dc = $high
-alter rfap 1e15
-alter rfan 1e15
-alter rcap 1e15
-alter rcan 1e15
-alter rfbp 1meg
-alter rfbn 1meg
-alter rcbp 1g
-alter rcbn 1g
-alter vlbp dc = $shift
-alter vlbn dc = $shift
-alter vcbp dc = $cmshift
-alter vcbn dc = $cmshift
-op
-let cm = (v(outbp) + v(outbn)) / 2
-let diff_mv = 1000 * abs(v(outbp) - v(outbn))
-let opok = (cm gt 0.3) * (cm lt v(vdda) - 0.3) * (diff_mv lt 300)
-echo "op_cm_b_v = $&cm"
-echo "op_diff_b_mv = $&diff_mv"
-set okflag = "$&opok"
-alter vbka acmag = 0
-alter vbkb acmag = 1
-ac dec 40 10 100meg
-let loop = -v(ctlb_f) / v(ctlb)
-let mag = db(loop)
-let phase = 180 * cph(loop) / pi
-meas ac fc when mag=0
-meas ac crossing find phase when mag=0
-let fc_cm_b_khz = fc / 1000
-let pm_cm_b_deg = (180 + crossing) * $okflag
-echo "fc_cm_b_khz = $&fc_cm_b_khz"
-echo "pm_cm_b_deg = $&pm_cm_b_deg"
+* name the figures after the pair
+if $first
+  echo "fc_cm_a_khz = $&fc_khz"
+  echo "pm_cm_a_deg = $&pm_deg"
+else
+  echo "fc_cm_b_khz = $&fc_khz"
+  echo "pm_cm_b_deg = $&pm_deg"
+end
 .endc
 .end
