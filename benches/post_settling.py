@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.bitstream import edges, sample
-from measure.settling import floor_at_phase_ends, settling_time
+from measure.settling import floor_at_phase_ends, floor_inside_phases, settling_time
 from measure.spicedata import read_wrdata
 
 FIRST_CONVERSION = 62.5e-6
@@ -43,6 +43,9 @@ def main(folder):
     nodes = [data["v(sump)"], data["v(sumn)"]]
     floor = floor_at_phase_ends(t, nodes, [data["v(ena)"], data["v(enb)"]], half, FIRST_CONVERSION)
     print(f"v_sum_min_mv = {1000 * floor:.2f}")
+    inside, when = floor_inside_phases(t, nodes, [data["v(ena)"], data["v(enb)"]], half, FIRST_CONVERSION)
+    print(f"v_sum_inphase_min_mv = {1000 * inside:.2f}")
+    print(f"t_sum_inphase_min_us = {1e6 * when:.4f}")
     after = t > FIRST_CONVERSION
     print(f"v_sum_kick_mv = {1000 * min(float(np.min(node[after])) for node in nodes):.2f}")
 

@@ -97,3 +97,32 @@ def floor_at_phase_ends(t, nodes, enables, threshold, t_from, before=20e-9):
     if not ends:
         raise ValueError("no phase ends after t_from")
     return float(min(np.min(value_at(*checked_trace(t, node), sorted(ends))) for node in nodes))
+
+
+def floor_inside_phases(t, nodes, enables, threshold, t_from):
+    """Lowest value of any node while any enable is high, over on phases that start after t_from.
+
+    Unlike floor_at_phase_ends this sees the whole phase, the kick at its start included.
+    Returns the level and the time at which it occurs.
+    """
+    t = checked_trace(t, t)[0]
+    inside = np.zeros(t.size, dtype=bool)
+    for enable in enables:
+        t, enable = checked_trace(t, enable)
+        rising = edges(t, enable, threshold)
+        falling = edges(t, enable, threshold, rising=False)
+        for start in rising[rising > t_from]:
+            later = falling[falling > start]
+            if later.size:
+                inside |= (t >= start) & (t <= later[0])
+    if not np.any(inside):
+        raise ValueError("no whole on phase after t_from")
+
+    # search every node inside the phases
+    lowest, when = np.inf, None
+    for node in nodes:
+        t, node = checked_trace(t, node)
+        index = np.flatnonzero(inside)[np.argmin(node[inside])]
+        if node[index] < lowest:
+            lowest, when = float(node[index]), float(t[index])
+    return lowest, when

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from measure.settling import floor_at_phase_ends, settling_residual, settling_time
+from measure.settling import floor_at_phase_ends, floor_inside_phases, settling_residual, settling_time
 
 TAU = 1e-6
 
@@ -139,3 +139,51 @@ def test_residual_of_a_step_that_never_settles_fails():
     t = np.arange(0.0, 10 * TAU, 1e-9)
     with pytest.raises(ValueError):
         settling_residual(t, t / t[-1], 0.0, t[-1])
+
+
+def dipped_nodes():
+    """Two enables that take turns every 10 us, and nodes that dip inside and outside the phases."""
+    t = np.arange(0.0, 100e-6, 10e-9)
+    first = np.where((t % 20e-6) < 9e-6, 1.2, 0.0)
+    second = np.where(((t - 10e-6) % 20e-6) < 9e-6, 1.2, 0.0)
+    quiet = np.full(t.size, 0.05)
+
+    # a 50 ns dip to -0.1 V at 52 us, inside a phase of the second enable
+    inside = quiet - 0.15 * ((t >= 52e-6) & (t < 52.05e-6))
+
+    # a deeper dip at 69.5 us, in the gap between phases
+    outside = quiet - 0.4 * ((t >= 69.5e-6) & (t < 69.6e-6))
+    return t, first, second, inside, outside
+
+
+def test_inphase_floor_finds_the_dip_inside_a_phase():
+    t, first, second, inside, outside = dipped_nodes()
+    for nodes in ([inside, outside], [outside, inside]):
+        level, when = floor_inside_phases(t, nodes, [first, second], 0.6, 0.0)
+        assert level == pytest.approx(-0.1, abs=1e-9)
+        assert when == pytest.approx(52e-6, abs=20e-9)
+
+
+def test_inphase_floor_reads_only_the_given_enables():
+    t, first, second, inside, _ = dipped_nodes()
+    assert floor_inside_phases(t, [inside], [second], 0.6, 0.0)[0] == pytest.approx(-0.1, abs=1e-9)
+    assert floor_inside_phases(t, [inside], [first], 0.6, 0.0)[0] == pytest.approx(0.05)
+
+
+def test_inphase_floor_ignores_phases_before_the_start():
+    t, first, second, inside, _ = dipped_nodes()
+    level, _ = floor_inside_phases(t, [inside], [first, second], 0.6, 55e-6)
+    assert level == pytest.approx(0.05)
+
+
+def test_inphase_floor_without_a_phase_fails():
+    t, first, _, inside, _ = dipped_nodes()
+    with pytest.raises(ValueError, match="no whole on phase"):
+        floor_inside_phases(t, [inside], [first * 0], 0.6, 0.0)
+
+
+def test_inphase_floor_of_a_garbled_trace_fails():
+    t, first, second, inside, _ = dipped_nodes()
+    inside[100] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        floor_inside_phases(t, [inside], [first, second], 0.6, 0.0)
