@@ -102,8 +102,9 @@ def floor_at_phase_ends(t, nodes, enables, threshold, t_from, before=20e-9):
 def floor_inside_phases(t, nodes, enables, threshold, t_from):
     """Lowest value of any node while any enable is high, over on phases that start after t_from.
 
-    Unlike floor_at_phase_ends this sees the whole phase, the kick at its start included.
-    Returns the level and the time at which it occurs.
+    Unlike floor_at_phase_ends this sees the whole phase, the kick at its start included, and a
+    phase still on at the end of the trace counts up to that end. Returns the level and the time
+    at which it occurs.
     """
     t = checked_trace(t, t)[0]
     inside = np.zeros(t.size, dtype=bool)
@@ -113,10 +114,9 @@ def floor_inside_phases(t, nodes, enables, threshold, t_from):
         falling = edges(t, enable, threshold, rising=False)
         for start in rising[rising > t_from]:
             later = falling[falling > start]
-            if later.size:
-                inside |= (t >= start) & (t <= later[0])
+            inside |= (t >= start) & (t <= (later[0] if later.size else t[-1]))
     if not np.any(inside):
-        raise ValueError("no whole on phase after t_from")
+        raise ValueError("no on phase after t_from")
 
     # search every node inside the phases
     lowest, when = np.inf, None

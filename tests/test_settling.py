@@ -176,9 +176,15 @@ def test_inphase_floor_ignores_phases_before_the_start():
     assert level == pytest.approx(0.05)
 
 
+def test_inphase_floor_reads_a_phase_cut_off_by_the_record():
+    t, first, second, inside, _ = dipped_nodes()
+    end = t < 52.2e-6
+    assert floor_inside_phases(t[end], [inside[end]], [second[end]], 0.6, 0.0)[0] == pytest.approx(-0.1, abs=1e-9)
+
+
 def test_inphase_floor_without_a_phase_fails():
     t, first, _, inside, _ = dipped_nodes()
-    with pytest.raises(ValueError, match="no whole on phase"):
+    with pytest.raises(ValueError, match="no on phase"):
         floor_inside_phases(t, [inside], [first * 0], 0.6, 0.0)
 
 
