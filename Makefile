@@ -44,6 +44,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include benches/opamp/opamp.mk
 include benches/runs.mk
+include benches/overload.mk
 include benches/logic/logic.mk
 include benches/plots/plots.mk
 
