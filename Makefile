@@ -45,6 +45,7 @@ include layout/layout.mk
 include benches/opamp/opamp.mk
 include benches/runs.mk
 include benches/model/model.mk
+include benches/overload.mk
 include benches/logic/logic.mk
 include benches/plots/plots.mk
 
