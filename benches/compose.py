@@ -45,6 +45,12 @@ def write_deck(path, title, body, params=None, includes=()):
     return path
 
 
+def deck_from(source, folder, params=None):
+    """A bench deck written as run.sp into a run folder."""
+    title, body = split_deck(source)
+    return write_deck(os.path.join(folder, "run.sp"), title, body, params)
+
+
 def log_failures(log, allow_fallback=False):
     """Lines of an ngspice log that void the run."""
     words = FAILURES if allow_fallback else FAILURES + FALLBACK

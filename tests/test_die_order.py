@@ -10,7 +10,7 @@ import pytest
 from tests.conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
-from compose import write_deck  # noqa: E402
+from compose import deck_from  # noqa: E402
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
@@ -62,7 +62,7 @@ def expanded_draws(sample, deck, params, name):
     run.mkdir()
     os.environ["SIGNOFF_HEADER"] = str(header)
     os.environ["SIGNOFF_NETLIST"] = str(cells)
-    path = write_deck(str(ROOT / deck), str(run), params)
+    path = deck_from(str(ROOT / deck), str(run), params)
 
     # swap the deck's analyses for the expanded listing
     text = open(path).read()

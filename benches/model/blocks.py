@@ -10,7 +10,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from compose import simulate, write_deck  # noqa: E402
+from compose import deck_from, simulate  # noqa: E402
 from measure.bitstream import edges  # noqa: E402
 from measure.settling import settling_residual  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
@@ -27,7 +27,7 @@ def run(deck, name, params=None):
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     print(f"blocks: {name} ({deck})", flush=True)
-    output = simulate(write_deck(os.path.join(ROOT, deck), folder, params), folder)
+    output = simulate(deck_from(os.path.join(ROOT, deck), folder, params), folder)
     return folder, output
 
 
