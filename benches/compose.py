@@ -50,19 +50,24 @@ def log_failures(log, allow_fallback=False):
 
 
 def simulate(deck, folder, log_name="ngspice.log", allow_fallback=False):
-    """One ngspice run; returns its printed output, or exits with the reason when it stopped short."""
+    """One ngspice run; returns its printed output and whether its operating point needed the fallback.
+
+    A run that stopped short exits with the reason, and so does one that needed the fallback
+    unless allow_fallback is set.
+    """
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, log_name), "w") as handle:
         handle.write(log)
-    bad = log_failures(log, allow_fallback)
-    if any(word in line.lower() for line in bad for word in FALLBACK):
+    bad = log_failures(log, allow_fallback=True)
+    fell_back = any(word in log.lower() for word in FALLBACK)
+    if fell_back and not allow_fallback:
         sys.exit(f"compose: the operating point came from ngspice's transient fallback, "
                  f"so it need not be a DC solution, see {log_name}")
     if result.returncode != 0 or bad:
         sys.exit(f"compose: ngspice stopped short ({'; '.join(bad[:2]) or f'exit {result.returncode}'}), "
                  f"see {log_name}")
-    return result.stdout
+    return result.stdout, fell_back
 
 
 def nodeset_lines(path):
@@ -139,7 +144,8 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--post", help="script that reads the run folder and prints figures")
     parser.add_argument("--settle", type=float, metavar="SECONDS",
-                        help="start the operating point from the end of a settling transient this long")
+                        help="if the operating point needs the fallback, start it again from the end of "
+                             "a settling transient this long")
     parser.add_argument("--each", action="append", metavar="PARAMS",
                         help="run the deck once more with these .param values ('name=value ...')")
     options = parser.parse_args()
@@ -154,9 +160,20 @@ def main():
     print(f"compose: {options.deck}", flush=True)
     for params in runs:
         tag = "".join(f"_{name}{value}" for name, value in params.items())
-        includes = [settle(title, body, params, folder, tag, options.settle)] if options.settle else []
-        deck = write_deck(os.path.join(folder, f"run{tag}.sp"), title, body, params, includes)
-        sys.stdout.write(simulate(deck, folder, f"ngspice{tag}.log"))
+        deck = write_deck(os.path.join(folder, f"run{tag}.sp"), title, body, params)
+        output, fell_back = simulate(deck, folder, f"ngspice{tag}.log", allow_fallback=bool(options.settle))
+
+        # start again from a settled circuit
+        # The output of a run that needed the fallback is dropped, and the second run must reach
+        # its operating point without it.
+        if fell_back:
+            print(f"compose: the operating point{tag and ' for ' + tag.strip('_')} needed the transient "
+                  "fallback, so the run starts again from a settled circuit", flush=True)
+            os.replace(os.path.join(folder, f"ngspice{tag}.log"), os.path.join(folder, f"ngspice_fallback{tag}.log"))
+            includes = [settle(title, body, params, folder, tag, options.settle)]
+            deck = write_deck(os.path.join(folder, f"run{tag}.sp"), title, body, params, includes)
+            output, _ = simulate(deck, folder, f"ngspice{tag}.log")
+        sys.stdout.write(output)
 
     # hand the run folder to the measurement script
     if options.post:

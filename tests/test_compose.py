@@ -36,7 +36,51 @@ def test_simulate_stops_on_the_fallback(cases, tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="transient fallback"):
         compose.simulate("run.sp", str(tmp_path))
     assert (tmp_path / "ngspice.log").read_text().endswith(log)
-    assert compose.simulate("run.sp", str(tmp_path), allow_fallback=True) == "vos_mv = -45.3\n"
+    assert compose.simulate("run.sp", str(tmp_path), allow_fallback=True) == ("vos_mv = -45.3\n", True)
+
+
+def test_fallback_reruns_from_a_settled_circuit(cases, tmp_path, monkeypatch, capsys):
+    fallback = (cases / "op_transient_fallback.log").read_text()
+    clean = (cases / "op_gmin_stepping.log").read_text()
+    deck = tmp_path / "tb.sp"
+    deck.write_text("Title\n.option gmin=1e-15\n.control\nop\necho vos\n.endc\n.end\n")
+    calls = []
+
+    # the first run falls back, the settling run writes its end, the second run converges
+    def fake_run(command, cwd, **options):
+        name = command[-1].rsplit("/", 1)[-1]
+        calls.append(name)
+        if name == "settle.sp":
+            assert "tran " in open(command[-1]).read()
+            (tmp_path / "settled.txt").write_text((cases / "settled_nodes.txt").read_text())
+            return SimpleNamespace(returncode=0, stdout="", stderr=fallback)
+        if calls.count("run.sp") == 1:
+            return SimpleNamespace(returncode=0, stdout="vos_mv = -45.3\n", stderr=fallback)
+        assert "nodeset.inc" in open(command[-1]).read()
+        return SimpleNamespace(returncode=0, stdout="vos_mv = 5.35\n", stderr=clean)
+
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "c.spice"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr("sys.argv", ["compose.py", str(deck), "--settle", "0.03"])
+    compose.main()
+    printed = capsys.readouterr().out
+    assert calls == ["run.sp", "settle.sp", "run.sp"]
+    assert "vos_mv = 5.35" in printed and "-45.3" not in printed
+    assert (tmp_path / "nodeset.inc").read_text().count(".nodeset") == 2
+
+
+def test_fallback_without_settle_fails(cases, tmp_path, monkeypatch):
+    fallback = (cases / "op_transient_fallback.log").read_text()
+    deck = tmp_path / "tb.sp"
+    deck.write_text("Title\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(subprocess, "run", lambda command, **options: SimpleNamespace(
+        returncode=0, stdout="vos_mv = -45.3\n", stderr=fallback))
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "c.spice"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr("sys.argv", ["compose.py", str(deck)])
+    with pytest.raises(SystemExit, match="transient fallback"):
+        compose.main()
 
 
 def test_nodesets_come_from_the_last_row(cases):

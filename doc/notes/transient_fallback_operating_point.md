@@ -12,10 +12,10 @@ Two things are changed.
 - `benches/compose.py` fails every run whose log holds the fallback's notes ("Transient op started",
   "Transient op finished"), whatever the analysis. A figure therefore never comes from a point that
   ngspice did not solve.
-- The offset, loop-gain and common-mode benches are run with `--settle 0.03`. Before the measured
-  run, the same circuit is simulated as a transient for 30 ms (300 steps), and the node voltages at
-  its end become `.nodeset` lines of the measured run, whose operating point must then converge by
-  Newton iteration or gmin stepping. The level shifts of the bench's DC paths are now controlled
+- The offset, loop-gain and common-mode benches are run with `--settle 0.03`. If the operating
+  point of such a run needs the fallback, its output is dropped, the same circuit is simulated as
+  a transient for 30 ms (300 steps), and the node voltages at its end become `.nodeset` lines of a
+  second run, whose operating point must then converge by Newton iteration or gmin stepping. The level shifts of the bench's DC paths are now controlled
   sources (`vdd/2`, and `vdd/2 - vbp2` from the bias), so one operating point serves each pair, and
   the pair is chosen by the parameter `phase`, one run for each pair.
 
@@ -42,5 +42,6 @@ extracted ones.
 | loop_gain, tt_1p20V_27C, samples 1 to 21 (worst), pair A / pair B | 71.1 / 76.1 deg |
 | cm_loop, tt_1p20V_27C, seeds 20 and 21 (schematic), pair A / pair B | 127.0 / 140.7 deg and 126.3 / 139.8 deg |
 
-Every one of these runs reached its operating point without the fallback. The nominal figures of
+Every one of these runs reached its operating point without the fallback, and none needed the
+settled start once gmin was lowered. The nominal figures of
 loop_gain and cm_loop at the four corners are unchanged to the printed digit.
