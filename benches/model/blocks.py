@@ -27,7 +27,7 @@ def run(deck, name, params=None):
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     print(f"blocks: {name} ({deck})", flush=True)
-    output = simulate(deck_from(os.path.join(ROOT, deck), folder, params), folder)
+    output, _ = simulate(deck_from(os.path.join(ROOT, deck), folder, params), folder)
     return folder, output
 
 
