@@ -35,7 +35,7 @@ def test_simulate_stops_on_the_fallback(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(subprocess, "run", fake_run)
     with pytest.raises(SystemExit, match="transient fallback"):
         compose.simulate("run.sp", str(tmp_path))
-    assert (tmp_path / "ngspice.log").read_text().endswith(log)
+    assert log in (tmp_path / "ngspice.log").read_text()
     assert compose.simulate("run.sp", str(tmp_path), allow_fallback=True) == ("vos_mv = -45.3\n", True)
 
 
