@@ -1,6 +1,6 @@
 Whole modulator converting 0.3 of full scale for a long run
 
-.option method=gear reltol=1e-3 trtol=1 klu
+.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/long_run/clock.inc

@@ -2,7 +2,7 @@ Supply currents of the whole modulator in power-down entered from conversion
 * Power-down is asserted twice, 5 us into phase 1 and 5 us into phase 2 of a conversion, and
 * the current is averaged over two whole cycles from about three cycles after each entry.
 
-.option method=gear reltol=1e-3 trtol=1 klu
+.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
@@ -43,7 +43,7 @@ xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 
 .control
 save i(vdda) i(vddd) v(clk) v(pd) v(rdy)
-tran 10n 626u 0 1u
+tran 10n 626u 0 200n
 
 * check each entry: converting before, in the intended phase
 meas tran rdy_1 find v(rdy) at=160u

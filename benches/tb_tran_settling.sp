@@ -1,6 +1,6 @@
 Settling of each output pair with the largest charge packet
 
-.option method=gear reltol=1e-3 trtol=1 klu
+.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
 

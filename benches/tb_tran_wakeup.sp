@@ -1,6 +1,6 @@
 Wake-up of the whole modulator from power-on, two clock alignments
 
-.option method=gear reltol=1e-3 trtol=1 klu
+.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
