@@ -184,3 +184,103 @@ of a later reading of the plan.
      - Both targets install ``requirements.txt``, the patch carries context and applies with git and
        with patch, and the leftovers are gone.
      - A clean clone with an empty HOME runs ``.ci/run``, which calls ``make check``.
+
+.. list-table:: Findings of the review of the drawn core, the model and the logic
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why there is none yet
+     - Covered by
+   * - V1
+     - The kit's antenna deck flags 12 minimum gates on the enable tracks of the drawn core (Ant.b,
+       ratios 207 to 352 against 200).
+     - high
+     - Not fixed in the drawn core yet. A redraw with an antenna diode beside each enable gate gave
+       no item, but it stopped the whole-circuit transients (see the simulation-cost note) and was
+       taken back out.
+     - Open. The antenna target comes with the redrawn core.
+   * - V2
+     - The model's noise, offset and settling paths had no test.
+     - high
+     - Known-answer cases for the injected noise (within 15 % of its in-band share), the first
+       decision after RDY for an offset of +1 and -1 mV, and a settling residual of 0.01.
+     - ``tests/test_model.py``.
+   * - V3
+     - The offset, loop-gain and common-mode benches kept operating points from ngspice's transient
+       fallback (seeds 20 and 21).
+     - medium
+     - The bench runner fails any run that used the fallback. The DC benches set gmin to 1e-15 and,
+       where the fallback is still needed, start again from the end of a settling transient. Over
+       30 samples at typical the offset is -0.26 mV with 3 sigma of 6.19 mV.
+     - ``offset``, ``loop_gain`` and ``cm_loop``; ``tests/test_compose.py``.
+   * - V4
+     - power_down started with PD already high; entered from conversion the current is about 50 nA.
+     - medium
+     - The bench enters power-down from phase 1 and from phase 2 and takes the worse. The margin is
+       not regained: 41.6 nA of 49.96 nA is drain leakage of the off output drivers inside
+       opamp_core (see the note on the power-down current).
+     - ``pd_current``, ``pd_entries``; ``pd_current_margin`` (40 nA) is pending.
+   * - V5
+     - Floating Miller plates fall below VSS when their switch opens, -0.36 V in overload.
+     - medium
+     - ``make overload`` records the lowest plate, first-stage output and summing node and the
+       cycles to track again (``doc/overload.rst``). A half-size dummy on each plate held the plates
+       to -247 mV in a hand-edited netlist; it is not in the drawn core yet. settling prints
+       ``v_sum_inphase_min_mv``.
+     - ``make overload``; ``overload_plates`` is pending.
+   * - V6
+     - Nothing checked the matching of the drawn core, and the planted layout fault was a size error.
+     - medium
+     - A centroid bench and an AABB fault were written with the redrawn core and left with it.
+     - Open.
+   * - V7
+     - The first-stage outputs and the Miller plates see one-sided coupling in the drawn core.
+     - medium
+     - The redrawn core balanced them within 0.2 fF; it is not in the sign-off yet.
+     - Open.
+   * - V8
+     - The model's block decks did not draw the mismatch of the die of the whole circuit.
+     - medium
+     - Every block deck of the model instantiates the blocks in the order of the modulator first and
+       the bench cells after them; dc_sweep's buffers follow the device under test.
+     - ``tests/test_die_order.py`` (sample 15, ngspice's expanded listing).
+   * - V9
+     - The peak SNDR was the largest of single noisy records.
+     - medium
+     - The in-band noise of four seeds is averaged at each amplitude and the spread printed. The
+       first-stage load fault is still caught at three of four corners, by 0.12 dB at typical.
+     - ``peak_sndr`` and the fault ``first_stage_load_uncrossed``.
+   * - V10
+     - The model settled each phase from the previous output instead of the zero it starts from.
+     - low
+     - Each phase settles from zero.
+     - The settling case of V2.
+   * - V11
+     - cm_loop reads the opamp and CMFB schematics.
+     - low
+     - It stays on the schematics, because the drawn core joins each CMFB output to its load gates
+       and leaves no net to break the loop on. The bench and the README say so.
+     - ``cm_loop`` at every corner.
+   * - V12
+     - The leaf schematics are grids of labelled devices.
+     - medium
+     - Taken with the drawing of the integrators and the comparator, which redraws the schematics.
+     - Open.
+   * - V13
+     - The sign-off used 363 CPU-minutes and .ci/run 59 to 71 minutes on 8 cores.
+     - high
+     - The model agreement comes from the dc_sweep run, which removes four long decks, and the long
+       decks take 0.2 ns clock points and a 1 us maximum step. ``make cpu`` sums the CPU of every
+       simulation from the runs' logs. The sum is still above 180 (see the simulation-cost note).
+     - ``make cpu`` in ``.ci/run``; ``cpu_budget`` is pending.
+   * - V14
+     - The model was held against the transistors only on a DC mean.
+     - medium
+     - ``make sine-run`` runs the whole circuit on a sine for 2048 cycles and the model on the same
+       input and estimator, and fits the charge equations of both integrators. Only its 64-cycle
+       proof has run, whose fitted leaks (1.49e-3 and 5.56e-3 a cycle) moved the model's SNDR by
+       0.03 dB.
+     - ``doc/sine_run.rst``; ``sine_run`` is pending.

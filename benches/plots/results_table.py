@@ -31,13 +31,12 @@ SOURCES = {
     "dc_sweep": EXTRACTED,
     "decision": "schematic",
     "sndr_model": "model, parameters from the extracted core",
-    "dc_agreement": "model and extracted core",
     "logic_bench": "RTL and gate netlist in Icarus",
     "logic_flow": "routed sequencer",
 }
 
-# The logic supply feeds only schematic cells
-ROW_SOURCES = {"logic_leakage": "schematic"}
+# The logic supply feeds only schematic cells, and the agreement row sets the model against dc_sweep
+ROW_SOURCES = {"logic_leakage": "schematic", "model_agreement": "model and extracted core"}
 
 
 def load_rows(config_path=CONFIG):

@@ -1,0 +1,95 @@
+# Where the CPU of a whole-circuit cycle goes
+
+The sign-off of 2026-12-22 used 363 CPU-minutes, most of it in twelve 264-cycle whole-circuit decks
+at about 5.7 CPU-seconds a cycle. A machine of this project may have two cores, so the sign-off has a
+budget of 180 CPU-minutes. The model agreement now comes from the dc_sweep run at 0.3 of full scale,
+which removes four of the twelve long decks. This note records what the rest of a cycle costs and
+what was tried to cut it.
+
+## Devices
+
+PSP devices in the dc_sweep deck (opamp_core extracted, the rest from the schematics):
+
+| Block | Devices |
+|---|---|
+| phasegen | 148 |
+| sequencer | 124 |
+| opamp_core | 68 |
+| comparator | 37 |
+| integrator2 | 20 |
+| integrator1 | 18 |
+| bias | 16 |
+| bench buffers (4) | 16 |
+
+The phase generator and the sequencer hold 61 % of them. ngspice evaluates every OSDI device at every
+Newton iteration, idle or not: two extra copies of the sequencer with static inputs (248 more devices)
+left the iteration count of a 44-cycle run at tt unchanged (78,227 against 78,253) and raised its CPU
+from 153 to 302 s. Part of that rise came from a heavier machine load during the second run, but the
+cost clearly follows the device count and not the activity. Stopping the sequencer's clock after RDY,
+which the sequencer already does, therefore saves no CPU.
+
+## Time points
+
+In a 44-cycle dc_sweep run at tt_1p20V_27C and 0.3 of full scale with the 0.1 ns clock points, a
+cycle after the wake-up had 601 accepted points and about 86 rejected ones, at 3.2 Newton iterations
+a point:
+
+| Where | Points a cycle | Typical step |
+|---|---|---|
+| within 2.1 ns of a clock edge (the PWL edge itself) | 235 | 15 ps |
+| 2.1 to 30 ns after an edge (the logic cascade) | 181 | 26 ps |
+| 30 to 300 ns after an edge | 26 | 25 ns |
+| the quiet rest of the cycle | 159 | 200 ns (the maximum step) |
+
+Each of the 20 breakpoints of a clock edge cost about four points.
+
+## Runs
+
+44-cycle decks at tt_1p20V_27C and ss_1p08V_0C, 0.3 of full scale, one ngspice process each, several
+sharing the eight cores, so the user CPU times compare only within a round. DOUT is compared with the
+first row over its 43 bits.
+
+| Settings | tt CPU | tt points a cycle | tt DOUT | ss_1p08V_0C |
+|---|---|---|---|---|
+| default solver, 0.1 ns points, 200 ns (reference) | 185 s | 601 | reference | reference, 198 s |
+| KLU | 177 s | 601 | same | differs from bit 39 |
+| KLU, 0.2 ns points | 160 s | 524 | same | differs from bit 39 |
+| KLU, 0.4 ns points | 152 s | 483 | same | differs from bit 39 |
+| KLU, 0.4 ns points, 1 us | 144 s | about 380 | same | differs from bit 39 |
+| KLU, 0.2 ns points, 1 us, trtol 4 | 94 s | about 280 | same | ran, differs from bit 1 |
+| KLU, 0.4 ns points, 1 us, trtol 7 | 76 s | about 200 | differs from bit 1 | stopped at 1.125 ms |
+
+The first decision after RDY is taken at v2 close to zero, so a bit that differs there says nothing
+about accuracy, and the held v2 before the strobe is the better measure. KLU moved v2 by a drift that
+grows by about 0.2 mV a cycle. The same drift appears with the default solver once rshunt is removed
+(8.6 mV after 43 cycles in both), and with reltol 1e-4 as well, so KLU in this ngspice build ignores
+the rshunt option. A 1e12 ohm shunt on every node is a small charge leak of its own on the floating
+summing nodes and plates, which the fitted leaks of the model's sine-run proof may partly contain.
+
+trtol 4 and 7 cut the CPU by half, but every run above trtol 1 at ss_1p08V_0C stopped with 'timestep
+too small' at a rising clock edge (trtol 4 at 1.81 ms, trtol 7 at 0.41 to 1.31 ms), naming ibias. A
+2 pF bench capacitance on IBIAS carried two 80-cycle runs through, but the full 264-cycle deck then
+stopped at 5.375 ms and the wake-up deck at 1.19 ms. The stops are not understood, so trtol stays 1.
+
+Full 264-cycle dc_sweep decks with KLU, trtol 1, 0.2 ns points and a 1 us maximum step all ran
+through:
+
+| Corner | CPU | error_pct |
+|---|---|---|
+| tt_1p20V_27C | 1017 s | 0.0195 |
+| ss_1p08V_0C | 1110 s | 0.0073 |
+| ss_1p08V_70C | 1090 s | 0.0195 |
+| ff_1p32V_70C | 1066 s | 0.1294 |
+
+KLU did not go into the sign-off. With the core redrawn for antennas and matching, the settling
+bench with KLU stopped at 30 us on a singular matrix at a CMFB capacitor node, the kind of floating
+node that rshunt keeps solvable. The decks keep the default solver and rshunt, and take the 0.2 ns
+clock points and, in the long decks (dc_sweep, wakeup, power_run, the long run), the 1 us maximum
+step. power_down keeps 200 ns, because its current averages sit within 0.1 nA of the limit.
+
+## What remains
+
+At about 18 CPU-minutes for each of eight long decks and about 10 for each of four wake-up runs the
+sign-off stays above 180 CPU-minutes, so cpu_budget stays in the pending list with the sum that
+`make cpu` prints. Further savings need fewer devices in the logic, or a cure for the stops above
+trtol 1.
