@@ -14,7 +14,7 @@ In the modulator's settling bench at ff_1p32V_70C the extracted redraw failed:
 | default, rshunt 1e12 | still running after 5 CPU-minutes, where the drawn core of the sign-off takes about one |
 
 A hand-spliced copy of the same deck with the default solver had stopped at 30.0 us naming the
-internal node of one of the new antenna diodes. The cause is not found. The redraw stays on its own
-branch and the sign-off keeps the core as it was, so the antenna, centroid and coupling findings and
+internal node of one of the new antenna diodes. The cause is not found. The redraw was merged and then
+reverted, so its commits stay in the history, and the sign-off keeps the core as it was, so the antenna, centroid and coupling findings and
 the plate dummies are still open. The next step is to bring the diodes in alone and run the settling
 bench at ff on them before the matching changes follow.
