@@ -91,9 +91,9 @@ The datasheet (`doc/datasheet.rst`) carries the same figures in a table generate
 | Sequencer flow: routing violations | 0 | OpenROAD, ihp-sg13g2 | 0 | | | |
 | Sequencer flow: setup slack slow / fast, hold slack slow / fast | at least 0 ns | OpenROAD, 5 % derate | 9.58 / 9.83 ns, 0.242 / 0.074 ns | | | |
 
-The offset figure is dominated by one sample of 30 (seed 21, -45 mV), whose operating point ngspice
-reached only through its transient fallback after gmin and source stepping failed. The other 29
-samples lie within 4.5 mV. The cause is not found yet, so the figure is reported as the run gave it.
+The offset benches, like the loop benches, reach a true DC point: a run whose operating point came
+from ngspice's transient fallback fails, and the deck then starts again from the end of a settling
+transient. Seed 21 now gives +5.35 mV, where the fallback had left -45 mV.
 
 The drawn core (`signoff run signoff/opamp_core.toml`) passes DRC with zero errors and LVS, takes
 12,555 um^2, and gives pair A 62.6 to 81.1 deg of phase margin over the four corners on the extracted
@@ -103,13 +103,13 @@ pair, fails LVS. Its picture is `doc/opamp_core_layout.png`.
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-One simulated cycle of the whole circuit took about 7.1 s of wall time in the run above (tt_1p20V_27C at
-0.3 of full scale, gear with trtol 1 and a 200 ns maximum step, 31 minutes for the 264-cycle deck while
-about ten processes shared the eight cores, about 5.7 s of CPU a cycle), against the 10-minute line of the
-plan for the 256-cycle deck. The model agreement bench runs that deck once more at every corner, so the
-sign-off of the modulator took 67 minutes and .ci/run 71 minutes on a clean clone, against 30. A run of
-the same deck with fewer processes beside it took 5.5 s a cycle. Looser integration settings ran faster at typical but stopped
-at the slow corners (see the design note on transient time steps).
+The sign-off of the modulator on a clean clone of 449ce21 (2026-12-23) summed to 210.6 CPU-minutes
+over its 140 runs (`make cpu`), against the budget of 180 that a 2-core machine needs to finish CI
+in time. Each 264-cycle deck takes 17 to 18.5 CPU-minutes, with clock edges pointed every 0.2 ns and
+a 1 us maximum step, against the 10-minute line of the plan. That run ended in SIGNOFF FAIL because
+two of the ten mismatch samples of the model's block decks reached their operating point only
+through ngspice's transient fallback, which now fails a run; that row is in the pending list. The
+figures of the table above are from the earlier run named there (see the note on simulation cost).
 
 ### Runs outside CI
 
@@ -117,6 +117,9 @@ at the slow corners (see the design note on transient time steps).
 |---|---|
 | `make crossings` | every block's shortest bench at four crossing cases (ss at 1.08 V and 0 C with typical passives, ff at 1.08 V and 70 C, and MOS against passives at both skews); 60 of 60 entries met, table in `doc/crossings.rst` |
 | `make first-stage-mismatch` | the opamp's first stage over 200 mismatch samples at ss_1p08V_0C; no sample bistable, table in `doc/first_stage_mismatch.rst` |
+| `make overload` | the whole converter at ff_1p32V_70C, 1.2 of full scale for 32 cycles and then 0.3; the bits track again 10 cycles after the step, but a Miller plate reached -357 mV against the -300 mV line (run on 425e605 with the present core), record in `doc/overload.rst` |
+| `make sine-run` | the whole converter on a sine for 2048 cycles at typical against the model; only its 64-cycle proof has run, record in `doc/sine_run.rst` |
+| `make demo` on a fresh clone with an empty HOME | ran through on 449ce21 in about 20 minutes: sinc2 mean 0.2998, error 0.0195 %FS, model gap 0.0244 %FS |
 | `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; both met (common modes within 1.43 mV of cycle 20, settled summing nodes at or above -1.64 mV, sinc2 mean within 0.142 %FS), record in `doc/long_run.rst` |
 
 ## Using the project
@@ -138,6 +141,7 @@ OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) and the IHP S
 | `python3 -m model.loop` | the ideal loop: coefficients, state swings and the quantization floor |
 | `make logic-bench` | the sequencer's self-checking Icarus testbench around the model, on the RTL and the gate netlist |
 | `bash flow/run_flow.sh build/flow` | the sequencer through the kit's stock OpenROAD flow, slow and fast corners with a 5 % derate |
+| `make cpu` | the CPU-minutes of every simulation of the last sign-off, read from the runs' logs; `make check` prints it |
 | `make figures` | the datasheet's results table and curves from the last sign-off run (`RUN=` selects another run folder) |
 
 ## Layout of the repository
