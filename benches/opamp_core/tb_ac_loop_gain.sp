@@ -1,7 +1,11 @@
 Differential loop gain of pair A on opamp_core alone
-* Loop broken at the opamp inputs, pair B in its off state.
+* Loop broken at the opamp inputs, pair B in its off state. Run it with compose.py --settle:
+* if the operating point needs ngspice's transient fallback, it starts again from the end of a
+* settling transient and must then converge on its own.
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* Lower gmin than the default 1e-12 S, as in the modulator's loop bench: with it, Newton on the
+* extracted core reached its operating point at typical only through the fallback.
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 
 * supplies
 vdda vdda 0 {vdd}
@@ -39,29 +43,20 @@ vtn vinn sumn dc 0 ac -0.5
 * DC paths of the bench, over 1000 times slower than the loop: 1 kH and
 * 1 MOhm with the vdda/2 level shift of the integrating caps, and 1 GOhm from
 * each output to pair A's control node, which is reached by its net name
-* because the drawn core has no port for it.
-vlap outap fap 0
+* because the drawn core has no port for it. The level shifts follow the bias
+* nodes, so that one operating point finds them.
+elap outap fap half 0 1
 lfap fap dap 1k
 rfap dap sumn 1meg
-vlan outan fan 0
+elan outan fan half 0 1
 lfan fan dan 1k
 rfan dan sump 1meg
-vcap outap cap 0
+ecap outap cap half vbp2 1
 rcap cap xdut.ctla 1g
-vcan outan can 0
+ecan outan can half vbp2 1
 rcan can xdut.ctla 1g
 
 .control
-* level shifts from the bias found by a first operating point
-op
-let shift = v(half)
-let cmshift = v(half) - v(vbp2)
-set shift = "$&shift"
-set cmshift = "$&cmshift"
-alter vlap dc = $shift
-alter vlan dc = $shift
-alter vcap dc = $cmshift
-alter vcan dc = $cmshift
 op
 let cm = (v(outap) + v(outan)) / 2
 let diff_mv = 1000 * abs(v(outap) - v(outan))
