@@ -57,41 +57,35 @@ vtn vinn sumn dc 0 ac -0.5
 * DC paths of the bench: 1 kH and 1 MOhm with the vdda/2 level shift of the integrating caps,
 * because the input pair's gate current would lift the summing nodes through any resistor slow
 * enough, and 1 GOhm from the outputs to each CMFB control node, which has no port and is
-* reached by net name. All are over 1000 times slower than the loop.
-vlap outap fap 0
+* reached by net name. All are over 1000 times slower than the loop. The level shifts follow
+* the bias nodes, so that the first operating point already has them; pair B's paths stay open
+* (1e15 Ohm) until its phase.
+elap outap fap half 0 1
 lfap fap gap 1k
 rfap gap sumn 1meg
-vlan outan fan 0
+elan outan fan half 0 1
 lfan fan gan 1k
 rfan gan sump 1meg
-vlbp outbp fbp 0
+elbp outbp fbp half 0 1
 lfbp fbp gbp 1k
 rfbp gbp sumn 1e15
-vlbn outbn fbn 0
+elbn outbn fbn half 0 1
 lfbn fbn gbn 1k
 rfbn gbn sump 1e15
-vcap outap cap 0
+ecap outap cap half vbp2 1
 rcap cap xop.ctla 1g
-vcan outan can 0
+ecan outan can half vbp2 1
 rcan can xop.ctla 1g
-vcbp outbp cbp 0
+ecbp outbp cbp half vbp2 1
 rcbp cbp xop.ctlb 1e15
-vcbn outbn cbn 0
+ecbn outbn cbn half vbp2 1
 rcbn cbn xop.ctlb 1e15
 
 .control
-* pair A: level shifts from the bias found by a first operating point
+* pair A: the logic high level from a first operating point
 op
 let high = v(vddd)
-let shift = v(half)
-let cmshift = v(half) - v(vbp2)
 set high = "$&high"
-set shift = "$&shift"
-set cmshift = "$&cmshift"
-alter vlap dc = $shift
-alter vlan dc = $shift
-alter vcap dc = $cmshift
-alter vcan dc = $cmshift
 
 * Open the bench's DC paths above a fraction of a hertz. An inductor is a short at DC, so the
 * operating point stays, while 1 MOhm on the outputs would load the gain at 1 Hz.
@@ -130,10 +124,6 @@ alter rfbp 1meg
 alter rfbn 1meg
 alter rcbp 1g
 alter rcbn 1g
-alter vlbp dc = $shift
-alter vlbn dc = $shift
-alter vcbp dc = $cmshift
-alter vcbn dc = $cmshift
 ac lin 1 1 1
 let gain = mag((v(outbp) - v(outbn)) / (v(vinp) - v(vinn)))
 let gain_b_db = db(gain)
