@@ -37,9 +37,24 @@ def deck_cpu(log):
     return sum(float(value) for value in matches) if matches else None
 
 
+def nested_folder(command):
+    """The --out folder of a sign-off run started from a command file, or None."""
+    with open(command, errors="replace") as handle:
+        text = handle.read()
+    match = re.search(r"\bsignoff run\b.*?\s--out\s+(\S+)", text)
+    return match.group(1) if match else None
+
+
 def run_seconds(log):
-    """One run: ngspice CPU where its log gives it, wall time for the rest of the run."""
+    """One run: ngspice CPU where its log gives it, wall time for the rest of the run.
+
+    A sign-off run that a fault starts waits for its own runs, which lie below its --out folder
+    and are summed by themselves, so its wall time would count them twice: it adds nothing.
+    """
     command = log + ".cmd"
+    nested = nested_folder(command)
+    if nested is not None and os.path.isdir(nested) and runs(nested):
+        return 0.0, "nested"
     wall = os.stat(log).st_mtime - os.stat(command).st_mtime
     if wall < 0:
         raise ValueError(f"{log} is older than its command file")
@@ -91,7 +106,9 @@ def main():
     # longest runs, then the sum
     for seconds, source, log in sorted(rows, reverse=True)[:options.top]:
         print(f"cpu_minutes: {seconds / 60:7.2f} min  {source:7s} {log}")
-    print(f"cpu_minutes: {len(rows)} runs, {by_wall:.2f} minutes of them timed by the wall clock")
+    nested = sum(1 for row in rows if row[1] == "nested")
+    print(f"cpu_minutes: {len(rows)} runs, {by_wall:.2f} minutes of them timed by the wall clock, "
+          f"{nested} sign-off runs of faults counted through their own runs")
     print(f"signoff_cpu_minutes = {total:.1f}")
     if options.max_minutes is not None and total > options.max_minutes:
         sys.exit(f"cpu_minutes: {total:.1f} CPU-minutes is over the budget of {options.max_minutes:g}")

@@ -15,18 +15,26 @@ LATER = 20 * PERIOD
 BEFORE_EDGE = 5e-9
 
 
-def main(folder):
-    data = read_wrdata(os.path.join(folder, "wakeup.txt"))
-    t = data["time"]
-    half = float(np.max(data["v(clk)"])) / 2
+def headroom_mv(data):
+    """Lowest VDDA minus CMFB control level once the supplies are up, both pairs."""
+    t, supply = data["time"], data["v(vdda)"]
+    up = t >= t[np.argmax(supply >= 0.99 * np.max(supply))]
+    controls = [data[f"v(xdut.xop.ctl{pair})"] for pair in "ab"]
+    return 1000 * min(float(np.min(supply[up] - control[up])) for control in controls)
 
-    # time from the late release (just after an edge)
-    release1 = edges(t, data["v(pd1)"], half, rising=False)[-1]
-    print(f"t_ready_us = {1e6 * ready_time(t, data['v(rdy1)'], half, release1):.3f}")
+
+def main(folder):
+    # the late release (just after an edge) runs to RDY only
+    late = read_wrdata(os.path.join(folder, "wakeup_late.txt"))
+    half = float(np.max(late["v(clk)"])) / 2
+    release1 = edges(late["time"], late["v(pd)"], half, rising=False)[-1]
+    print(f"t_ready_us = {1e6 * ready_time(late['time'], late['v(rdy)'], half, release1):.3f}")
 
     # errors of the early release (just before an edge) at ready
-    release2 = edges(t, data["v(pd2)"], half, rising=False)[-1]
-    ready2 = release2 + ready_time(t, data["v(rdy2)"], half, release2)
+    data = read_wrdata(os.path.join(folder, "wakeup.txt"))
+    t = data["time"]
+    release2 = edges(t, data["v(pd)"], half, rising=False)[-1]
+    ready2 = release2 + ready_time(t, data["v(rdy)"], half, release2)
     print(f"t_ready_early_us = {1e6 * (ready2 - release2):.3f}")
     if ready2 + 2 * LATER > t[-1]:
         sys.exit("wakeup: the run ends before the last reference point")
@@ -44,8 +52,8 @@ def main(folder):
     falling = edges(t, data["v(clk)"], half, rising=False)
     end_a = falling[falling < ready2][-1] - BEFORE_EDGE
     end_b = edge
-    common_a = (data["v(xdut2.outap)"] + data["v(xdut2.outan)"]) / 2
-    common_b = (data["v(xdut2.outbp)"] + data["v(xdut2.outbn)"]) / 2
+    common_a = (data["v(xdut.outap)"] + data["v(xdut.outan)"]) / 2
+    common_b = (data["v(xdut.outbp)"] + data["v(xdut.outbn)"]) / 2
     print(f"cm_error_a_mv = {1000 * error_at(t, common_a, end_a, end_a + LATER):.3f}")
     print(f"cm_error_b_mv = {1000 * error_at(t, common_b, end_b, end_b + LATER):.3f}")
     vdda = float(sample(t, data["v(vdda)"], [end_b])[0])
@@ -53,12 +61,8 @@ def main(folder):
     print(f"cm_at_ready_b_v = {float(sample(t, common_b, [end_b])[0]):.4f}")
     print(f"vdda_half_v = {vdda / 2:.4f}")
 
-    # CMFB control nodes against VDDA once the supplies are up, both modulators
-    supply = data["v(vdda)"]
-    up = t >= t[np.argmax(supply >= 0.99 * np.max(supply))]
-    controls = [data[f"v(xdut{unit}.xop.ctl{pair})"] for unit in (1, 2) for pair in "ab"]
-    headroom = min(float(np.min(supply[up] - control[up])) for control in controls)
-    print(f"ctl_headroom_mv = {1000 * headroom:.2f}")
+    # CMFB control nodes against VDDA once the supplies are up, both runs
+    print(f"ctl_headroom_mv = {min(headroom_mv(late), headroom_mv(data)):.2f}")
 
 
 if __name__ == "__main__":

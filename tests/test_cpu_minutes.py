@@ -82,3 +82,27 @@ def test_nested_run_counted_once(tmp_path):
     _tree(tmp_path / "faults" / "slip" / "runs")
     result = _sum(tmp_path)
     assert "signoff_cpu_minutes = 3.0" in result.stdout
+
+
+def test_fault_signoff_run_counted_through_its_runs(tmp_path):
+    # a fault's sign-off run waits 500 s for its bench runs below its --out folder
+    fault = tmp_path / "faults" / "slip"
+    _run_files(fault, "run", 500)
+    (fault / "run.log.cmd").write_text(f"cd tree && signoff run signoff/x.toml --only =spec --out {fault / 'run'} -j 2\n")
+    os.utime(fault / "run.log.cmd", (1000.0, 1000.0))
+    _tree(fault / "run")
+    result = _sum(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "signoff_cpu_minutes = 2.7" in result.stdout
+    assert "1 sign-off runs of faults counted through their own runs" in result.stdout
+
+
+def test_fault_signoff_run_without_runs_counts_its_wall(tmp_path):
+    # no bench run below the --out folder: the fault's run is timed by the wall clock
+    fault = tmp_path / "faults" / "slip"
+    _run_files(fault, "run", 60)
+    (fault / "run.log.cmd").write_text(f"cd tree && signoff run signoff/x.toml --out {fault / 'run'}\n")
+    os.utime(fault / "run.log.cmd", (1000.0, 1000.0))
+    result = _sum(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "signoff_cpu_minutes = 1.0" in result.stdout

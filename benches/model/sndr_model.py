@@ -19,7 +19,9 @@ from model.params import (C_I1, C_I2, SWITCHED_1, SWITCHED_2, integrator_leak,  
                           model_parameters, noise_budget, write_parameters)
 from model.run_model import compile_model, run_model  # noqa: E402
 
-AMPLITUDES_DBFS = np.arange(-14.0, -0.99, 0.5)
+# A 1 dB grid over the sweep, then the 0.5 dB points on either side of its best amplitude
+COARSE_DBFS = np.arange(-14.0, -0.99, 1.0)
+FINE_STEP_DB = 0.5
 F_TONE = 60.0
 NOISE_SEEDS = (1, 2, 3, 4)
 
@@ -69,45 +71,56 @@ def main():
             images[seed] = (compile_model(seed_folder), seed_folder)
 
         # sweep the amplitude of a coherent tone, every seed at each amplitude
+        # SNDR rises with the amplitude up to the overload knee and falls past it, so the peak
+        # of the 0.5 dB grid lies next to the best point of the 1 dB grid.
         frequency = coherent_frequency(F_TONE)
-        results, lowest, highest, single = [], [], [], []
-        for amplitude_dbfs in AMPLITUDES_DBFS:
+        sweep = {}
+
+        def convert(amplitude_dbfs):
             amplitude = 10 ** (amplitude_dbfs / 20)
             records = [run_model(image, seed_folder, f"sine_{amplitude_dbfs:+.1f}", SAMPLES, amplitude, frequency)
                        for image, seed_folder in images.values()]
             mean, low, high = mean_sndr_db(records, FS, BAND, f_signal=frequency)
-            results.append(mean)
-            lowest.append(low)
-            highest.append(high)
-            single.append([mean_sndr_db([record], FS, BAND, f_signal=frequency)[0] for record in records])
+            single = [mean_sndr_db([record], FS, BAND, f_signal=frequency)[0] for record in records]
+            sweep[round(float(amplitude_dbfs), 2)] = (mean, low, high, single)
             print(f"sndr_model: {amplitude_dbfs:+.1f} dBFS, {mean:.2f} dB (records {low:.2f} to {high:.2f})",
                   flush=True)
+
+        for amplitude_dbfs in COARSE_DBFS:
+            convert(amplitude_dbfs)
+        coarse_best = max(sweep, key=lambda a: sweep[a][0])
+        for amplitude_dbfs in (coarse_best - FINE_STEP_DB, coarse_best + FINE_STEP_DB):
+            if COARSE_DBFS[0] <= amplitude_dbfs <= COARSE_DBFS[-1]:
+                convert(amplitude_dbfs)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"sndr_model: {error}")
-    results = np.array(results)
-    single = np.array(single)
+    amplitudes_dbfs = np.array(sorted(sweep))
+    results = np.array([sweep[a][0] for a in amplitudes_dbfs])
+    lowest = [sweep[a][1] for a in amplitudes_dbfs]
+    highest = [sweep[a][2] for a in amplitudes_dbfs]
+    single = np.array([sweep[a][3] for a in amplitudes_dbfs])
     best = int(np.argmax(results))
 
     # keep the sweep and the spectrum at the peak
     with open(os.path.join(folder, "sweep.csv"), "w") as handle:
         handle.write("amplitude_dbfs,sndr_db\n")
-        handle.writelines(f"{a:.2f},{s:.4f}\n" for a, s in zip(AMPLITUDES_DBFS, results))
+        handle.writelines(f"{a:.2f},{s:.4f}\n" for a, s in zip(amplitudes_dbfs, results))
     with open(os.path.join(folder, "sweep_records.csv"), "w") as handle:
         handle.write("amplitude_dbfs," + ",".join(f"seed_{seed}_db" for seed in NOISE_SEEDS) + "\n")
         handle.writelines(f"{a:.2f}," + ",".join(f"{value:.4f}" for value in row) + "\n"
-                          for a, row in zip(AMPLITUDES_DBFS, single))
+                          for a, row in zip(amplitudes_dbfs, single))
     peak_folder = images[NOISE_SEEDS[0]][1]
-    peak_bits = np.loadtxt(os.path.join(peak_folder, f"sine_{AMPLITUDES_DBFS[best]:+.1f}.bits"), dtype=int)
+    peak_bits = np.loadtxt(os.path.join(peak_folder, f"sine_{amplitudes_dbfs[best]:+.1f}.bits"), dtype=int)
     frequencies, power = spectrum(peak_bits)
     with open(os.path.join(folder, "spectrum.csv"), "w") as handle:
         handle.write("frequency_hz,power_dbfs\n")
         handle.writelines(f"{f:.4f},{p:.3f}\n" for f, p in zip(frequencies, power))
 
-    # compare with the ideal loop
-    ideal, _ = peak_sqnr(10 ** (AMPLITUDES_DBFS / 20))
+    # compare with the ideal loop on the whole 0.5 dB grid
+    ideal, _ = peak_sqnr(10 ** (np.arange(COARSE_DBFS[0], COARSE_DBFS[-1] + 0.01, FINE_STEP_DB) / 20))
     print(f"ideal_peak_sqnr_db = {ideal:.2f}")
     print(f"noise_seeds = {len(NOISE_SEEDS)}")
-    print(f"peak_amplitude_dbfs = {AMPLITUDES_DBFS[best]:.1f}")
+    print(f"peak_amplitude_dbfs = {amplitudes_dbfs[best]:.1f}")
     print(f"peak_records_low_db = {lowest[best]:.2f}")
     print(f"peak_records_high_db = {highest[best]:.2f}")
     print(f"peak_single_seed_low_db = {single.max(axis=0).min():.2f}")

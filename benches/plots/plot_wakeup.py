@@ -15,8 +15,8 @@ from measure.spicedata import read_wrdata  # noqa: E402
 from post_wakeup import BEFORE_EDGE, LATER, PERIOD  # noqa: E402
 
 SCRIPT = "plot_wakeup"
-NAMES = ["time", "v(clk)", "v(pd2)", "v(rdy2)", "i(vmon)", "v(vdda)", "v(xdut2.outap)",
-         "v(xdut2.outan)", "v(xdut2.outbp)", "v(xdut2.outbn)"]
+NAMES = ["time", "v(clk)", "v(pd)", "v(rdy)", "i(vmon)", "v(vdda)", "v(xdut.outap)",
+         "v(xdut.outan)", "v(xdut.outbp)", "v(xdut.outbn)"]
 
 
 def phase_ends(t, data, release, ready):
@@ -53,11 +53,11 @@ def main():
 
         # find the early release and its RDY
         half = float(np.max(data["v(clk)"])) / 2
-        releases = edges(t, data["v(pd2)"], half, rising=False)
+        releases = edges(t, data["v(pd)"], half, rising=False)
         if releases.size == 0:
             fail(SCRIPT, f"{path}: PD of the early release never falls")
         release = releases[-1]
-        readies = edges(t, data["v(rdy2)"], half)
+        readies = edges(t, data["v(rdy)"], half)
         readies = readies[readies > release]
         if readies.size == 0:
             fail(SCRIPT, f"{path}: RDY never rises after the early release")
@@ -72,8 +72,8 @@ def main():
 
         # plot each pair's common mode against VDDA/2 at the end of its on phases
         end_a, end_b = phase_ends(t, data, release, ready)
-        pairs = [(end_a, "v(xdut2.outap)", "v(xdut2.outan)"),
-                 (end_b, "v(xdut2.outbp)", "v(xdut2.outbn)")]
+        pairs = [(end_a, "v(xdut.outap)", "v(xdut.outan)"),
+                 (end_b, "v(xdut.outbp)", "v(xdut.outbn)")]
         for row, (ends, positive, negative) in enumerate(pairs, start=1):
             common = (sample(t, data[positive], ends) + sample(t, data[negative], ends)) / 2
             offset = common - sample(t, data["v(vdda)"], ends) / 2
