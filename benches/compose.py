@@ -142,6 +142,13 @@ def settle(title, body, params, folder, tag, stop):
     return path
 
 
+def report_command_cpu():
+    """Print the CPU of this process and of every process that it waited for, for the sign-off's sum."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu: {cpu:.2f} CPU-seconds in this command and its children", flush=True)
+
+
 def parse_params(text):
     """'name=value name=value' as a dict."""
     params = {}
@@ -195,6 +202,7 @@ def main():
         sys.stdout.write(result.stdout)
         if result.returncode != 0:
             sys.exit(f"compose: {options.post} failed: {result.stderr.strip()[-500:]}")
+    report_command_cpu()
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import re
 import sys
 
 NGSPICE_CPU = re.compile(r"^compose: ngspice cpu_seconds = ([0-9.eE+-]+) wall_seconds = ([0-9.eE+-]+)\s*$", re.M)
+COMMAND_CPU = re.compile(r"^cpu: ([0-9.eE+-]+) CPU-seconds in this command and its children\s*$", re.M)
 RUSAGE_CPU = re.compile(r"^Total CPU time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
@@ -46,7 +47,8 @@ def nested_folder(command):
 
 
 def run_seconds(log):
-    """One run: ngspice CPU where its log gives it, wall time for the rest of the run.
+    """One run: the CPU that its command printed for itself and its children, else ngspice CPU
+    where its logs give it and wall time for the rest of the run.
 
     A sign-off run that a fault starts waits for its own runs, which lie below its --out folder
     and are summed by themselves, so its wall time would count them twice: it adds nothing.
@@ -58,6 +60,12 @@ def run_seconds(log):
     wall = os.stat(log).st_mtime - os.stat(command).st_mtime
     if wall < 0:
         raise ValueError(f"{log} is older than its command file")
+
+    # a command that printed its own CPU and its children's
+    with open(log, errors="replace") as handle:
+        own = COMMAND_CPU.findall(handle.read())
+    if own:
+        return sum(float(value) for value in own), "rusage"
     folder = os.path.dirname(log)
     alone = len([name for name in os.listdir(folder) if name.endswith(".log.cmd")]) == 1
     found, cpu, ngspice_wall = ngspice_figures(folder) if alone else (False, 0.0, 0.0)

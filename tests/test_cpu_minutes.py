@@ -106,3 +106,15 @@ def test_fault_signoff_run_without_runs_counts_its_wall(tmp_path):
     result = _sum(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "signoff_cpu_minutes = 1.0" in result.stdout
+
+
+def test_command_cpu_line_taken_whole(tmp_path):
+    # a command that printed its CPU with its children's: its ngspice logs are inside that figure
+    bench = tmp_path / "spec" / "sndr_model" / "tt"
+    _run_files(bench, "command", 300, "peak_sndr_db = 68\ncpu: 120.0 CPU-seconds in this command and its children\n")
+    (bench / "noise").mkdir()
+    (bench / "noise" / "ngspice.log").write_text("compose: ngspice cpu_seconds = 60.0 wall_seconds = 70.0\n")
+    result = _sum(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "signoff_cpu_minutes = 2.0" in result.stdout
+    assert "rusage" in result.stdout

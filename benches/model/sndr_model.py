@@ -12,6 +12,7 @@ from scipy.signal.windows import blackmanharris
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from blocks import block_figures  # noqa: E402
+from compose import report_command_cpu  # noqa: E402
 
 from measure.sndr import mean_sndr_db  # noqa: E402
 from model.loop import BAND, FS, SAMPLES, coherent_frequency, peak_sqnr  # noqa: E402
@@ -126,6 +127,7 @@ def main():
     print(f"peak_single_seed_low_db = {single.max(axis=0).min():.2f}")
     print(f"peak_single_seed_high_db = {single.max(axis=0).max():.2f}")
     print(f"peak_sndr_db = {results[best]:.2f}")
+    report_command_cpu()
 
 
 if __name__ == "__main__":
