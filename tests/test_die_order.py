@@ -107,7 +107,8 @@ def test_a_bench_cell_ahead_of_the_blocks_changes_the_draw(sample, whole, tmp_pa
     # the check must see a deck whose bench buffer was moved above the blocks
     text = (ROOT / "benches/model/tb_tran_comparator_offset.sp").read_text()
     include = ".include $ROOT/benches/model/bench_cells.inc\n"
-    moved = text.replace(include, "").replace("* blocks of the whole circuit", include + "* blocks of the whole circuit", 1)
+    moved = text.replace(include, "").replace("\nxcmp ", "\n" + include + "xcmp ", 1)
+    assert moved.index(include) < moved.index("\nxcmp ")
     deck = tmp_path / "moved.sp"
     deck.write_text(moved)
     draws = expanded_draws(sample, str(deck), {"span": 0.05}, "moved")

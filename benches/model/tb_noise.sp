@@ -7,7 +7,6 @@ Open-loop gain and summing-node noise of each output pair with its integrator
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
-vidle idle 0 0
 vhalf half 0 {vdd/2}
 vib ibn 0 {vdd}
 iib ibn ibias 50n
@@ -18,17 +17,14 @@ vrn refn 0 0
 vip inp 0 0.25
 vin inn 0 0.25
 
-* blocks of the whole circuit in its order
-* The sequencer and phase generator only take their mismatch draws here, so they sit unpowered
-* on their own nets, and sources below hold the phases.
-xseq idle idle seq_en seq_run seq_rst seq_rdy idle idle sequencer
-xbias ibias en en vbp1 vbp2 vrst vdda 0 bias
-xpg idle idle idle idle idle pg_strobe pg_p1 pg_p1s pg_mza pg_ena pg_ena_b pg_p1y pg_p1yb pg_p2 pg_p2s pg_mzb
-+ pg_enb pg_enb_b pg_p2y pg_p2yb pg_eq1 pg_eq2 pg_yd idle idle phasegen
+* blocks of the whole circuit in its order, as far as the bias
+* Sources below hold the phases in place of the phase generator and the sequencer, which come
+* later in the whole circuit and so draw nothing that these blocks take.
 xcmp outbp outbn strobe y done vdda vddd 0 comparator
 xop vinp vinn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 vdda 0 opamp_core
 xi1 inp inn refp refn sump sumn outap outan p1 p1 enb p2 p1y p1yb eq vrst 0 integrator1
 xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2 p2y p2yb enb eq vrst vdda 0 integrator2
+xbias ibias en en vbp1 vbp2 vrst vdda 0 bias
 
 * bench cells, idle here
 vclk clk_src 0 0

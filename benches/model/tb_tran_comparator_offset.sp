@@ -10,15 +10,8 @@ Comparator offset by bisection of its input
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
-vidle idle 0 0
 
-* blocks of the whole circuit in its order, up to the comparator
-* The sequencer, bias and phase generator only take their mismatch draws here, so they sit
-* unpowered on their own nets.
-xseq idle idle seq_en seq_run seq_rst seq_rdy idle idle sequencer
-xbias idle idle idle bias_vbp1 bias_vbp2 bias_vrst idle idle bias
-xpg idle idle idle idle idle pg_strobe pg_p1 pg_p1s pg_mza pg_ena pg_ena_b pg_p1y pg_p1yb pg_p2 pg_p2s pg_mzb
-+ pg_enb pg_enb_b pg_p2y pg_p2yb pg_eq1 pg_eq2 pg_yd idle idle phasegen
+* the comparator, the first block of the whole circuit, so it takes the same mismatch draws
 xcmp inp inn clk y done vdda vddd 0 comparator
 
 * bench cells

@@ -8,7 +8,6 @@ Settling of each output pair with the largest charge packet, blocks in the modul
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
-vidle idle 0 0
 vib ibn 0 {vdd}
 iib ibn ibias 50n
 rib ibn ibias 1g
@@ -32,16 +31,14 @@ xrun run 0 edge_source t=30u v0=0 v1={vddd}
 xrst rst 0 edge_source t=62.55u v0={vddd} v1=0
 xrdy rdy 0 edge_source t=62.55u v0=0 v1={vddd}
 
-* blocks of the whole circuit in its order
-* The sequencer only takes its mismatch draws here, so it sits unpowered on its own nets, and
-* the sources above stand in for its outputs.
-xseq idle idle seq_en seq_run seq_rst seq_rdy idle idle sequencer
-xbias ibias en rdy vbp1 vbp2 vrst vdda 0 bias
-xpg clk run rst done y strobe p1 p1s mza ena ena_b p1y p1yb p2 p2s mzb enb enb_b p2y p2yb eq1 eq2 yd vddd 0 phasegen
+* blocks of the whole circuit in its order, as far as the phase generator
+* The sources above stand in for the sequencer, which comes last in the whole circuit.
 xcmp outbp outbn strobe ydec done vdda vddd 0 comparator
 xop sump sumn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 vdda 0 opamp_core
 xi1 inp inn refp refn sump sumn outap outan p1 p1s enb p2 p1y p1yb eq1 vrst 0 integrator1
 xi2 outap outan sump sumn outbp outbn refp refn p1 ena p2 p2s p2y p2yb enb eq2 vrst vdda 0 integrator2
+xbias ibias en rdy vbp1 vbp2 vrst vdda 0 bias
+xpg clk run rst done y strobe p1 p1s mza ena ena_b p1y p1yb p2 p2s mzb enb enb_b p2y p2yb eq1 eq2 yd vddd 0 phasegen
 
 * clock through the bench's kit buffer
 xclk clk_src 0 clock_source
