@@ -58,7 +58,8 @@ of a later reading of the plan.
    * - R6
      - One clock alignment cannot be worst for all four wake-up rows.
      - medium
-     - The wake-up bench runs two modulators, released 0.5 us after and 0.5 us before a rising edge.
+     - The wake-up bench runs the modulator twice, released 0.5 us after and 0.5 us before a rising
+       edge; the first run ends once RDY has risen, the second 40 cycles later.
      - ``wakeup_time``, ``wakeup_bias``, ``wakeup_cm_a`` and ``wakeup_cm_b``, and ``logic_bench``,
        which checks that RDY rises on exactly the third rising CLK edge after the release.
    * - R7
@@ -138,8 +139,8 @@ of a later reading of the plan.
      - high
      - The level drive takes its pull-up current through one load unit, so it ramps while the
        drivers pull the outputs down and the control node stays more than 0.1 V below VDDA.
-     - ``wakeup_cm_a`` at every corner, and the project row ``cmfb_headroom`` (every control node of
-       both modulators of the wake-up bench).
+     - ``wakeup_cm_a`` at every corner, and the project row ``cmfb_headroom`` (every control node in
+       both runs of the wake-up bench).
    * - L4
      - ``wakeup_bias`` samples the bias monitor inside the kick of a clock edge, and its reference is
        not shown to be final.

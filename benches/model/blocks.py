@@ -10,7 +10,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from compose import deck_from, simulate  # noqa: E402
+from compose import deck_from, settle, simulate, split_deck, write_deck  # noqa: E402
 from measure.bitstream import edges  # noqa: E402
 from measure.settling import settling_residual  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
@@ -22,12 +22,29 @@ FIRST_CONVERSION = 62.5e-6
 SPAN = 0.05
 
 
-def run(deck, name, params=None):
-    """Run one deck in its own subfolder of the run folder; returns the folder and printed output."""
+# Length of the settling transient that gives a DC deck its starting point when its own
+# operating point needs ngspice's transient fallback
+SETTLE_SECONDS = 0.03
+
+
+def run(deck, name, params=None, settle_on_fallback=False):
+    """Run one deck in its own subfolder of the run folder; returns the folder and printed output.
+
+    With settle_on_fallback, a DC deck whose operating point needed the fallback runs again from
+    the end of a settling transient and must then converge on its own.
+    """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     print(f"blocks: {name} ({deck})", flush=True)
-    output, _ = simulate(deck_from(os.path.join(ROOT, deck), folder, params), folder)
+    source = os.path.join(ROOT, deck)
+    output, fell_back = simulate(deck_from(source, folder, params), folder, allow_fallback=settle_on_fallback)
+    if fell_back:
+        print(f"blocks: {name} needed the transient fallback, so it starts again from a settled circuit",
+              flush=True)
+        os.replace(os.path.join(folder, "ngspice.log"), os.path.join(folder, "ngspice_fallback.log"))
+        title, body = split_deck(source)
+        includes = [settle(title, body, params or {}, folder, "", SETTLE_SECONDS)]
+        output, _ = simulate(write_deck(os.path.join(folder, "run.sp"), title, body, params, includes), folder)
     return folder, output
 
 
@@ -44,7 +61,7 @@ def printed(output, name):
 
 def gain_and_noise():
     """DC gain of each pair with its load, and the thermal and flicker terms of its summing nodes."""
-    folder, output = run("benches/model/tb_noise.sp", "noise")
+    folder, output = run("benches/model/tb_noise.sp", "noise", settle_on_fallback=True)
     figures = {"gain_a_db": printed(output, "gain_a_db"), "gain_b_db": printed(output, "gain_b_db")}
     for pair in "ab":
         data = read_wrdata(os.path.join(folder, f"noise_{pair}.txt"), ["frequency", "onoise_spectrum"])

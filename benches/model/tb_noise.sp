@@ -1,7 +1,9 @@
 Open-loop gain and summing-node noise of each output pair with its integrator
 * The loop is closed through the integrator; vtp and vtn only mark the opamp inputs.
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* Lower gmin than the default 1e-12 S, as in the DC benches: with it, Newton failed on some
+* mismatch samples and the operating point came from the transient fallback.
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 
 * supplies, bias and references
 vdda vdda 0 {vdd}
