@@ -68,7 +68,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: netlists test signoff
+check: netlists test antenna signoff
 
 # Convert 0.3 of full scale on transistors at typical
 demo: netlists packages layout

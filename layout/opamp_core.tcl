@@ -42,7 +42,7 @@ proc centroid {a b count} {
     return $order
 }
 
-# Row items: {mos name type w l drain gate source}, {tap net}, {cap name top bottom}
+# Row items: {mos name type w l drain gate source}, {tap net}, {diode net}, {cap name top bottom}
 set rows {}
 set items {}
 proc mos {name type w l drain gate source} {
@@ -51,6 +51,9 @@ proc mos {name type w l drain gate source} {
 }
 proc tap {net} {
     lappend ::items [list tap $net]
+}
+proc diode {net} {
+    lappend ::items [list diode $net]
 }
 proc cap {name top bottom} {
     set name [string map {[ _ ] {}} $name]
@@ -97,6 +100,13 @@ foreach pair {a b} {
     mos XMH${upper}1 nmos $hold_w $hold_l g${pair}p en${pair}_b vss
     mos XMH${upper}2 nmos $hold_w $hold_l g${pair}n en${pair}_b vss
 }
+
+# Give each enable track of a row its own antenna diode, because a metal2
+# piece that reaches its net only through metal3 gets no protection from a
+# diode elsewhere on the net.
+foreach net {ena ena_b enb enb_b} {
+    diode $net
+}
 tap vss
 mos XMDD0 nmos $driver_w $driver_l vss vss vss
 mos XMDA1 nmos $driver_w $driver_l outap gap vss
@@ -119,6 +129,8 @@ foreach pair {a b} {
     mos XMI2$pair nmos $inv_n_w $switch_l drv$pair en${pair}_b vss
     mos XMT1$pair nmos $switch_w $switch_l ctl$pair en${pair}_b vbp2
 }
+diode ena_b
+diode enb_b
 tap vss
 endrow nmos
 
@@ -138,6 +150,9 @@ foreach pair {a b} {
     mos XMR$pair pmos $level_w $level_l sp$pair vbp2 vdda
     mos XMI1$pair pmos $inv_p_w $switch_l drv$pair en${pair}_b sp$pair
     mos XMT2$pair pmos $switch_w $switch_l ctl$pair en$pair vbp2
+}
+foreach net {ena ena_b enb enb_b} {
+    diode $net
 }
 tap vdda
 endrow pmos
@@ -282,6 +297,9 @@ foreach row $rows {
             tap {
                 if {[lindex $item 1] ni $lower_nets} {lappend lower_nets [lindex $item 1]}
             }
+            diode {
+                if {[lindex $item 1] ni $gate_nets} {lappend gate_nets [lindex $item 1]}
+            }
             cap {
                 foreach net [lrange $item 2 3] {
                     if {$net ni $lower_nets} {lappend lower_nets $net}
@@ -319,6 +337,10 @@ foreach row $rows {
             }
             tap {
                 lappend placed [list tap $x [expr {$top - 0.5}] [lindex $item 1] $kind]
+                set x [expr {$x + 1.2 + $::device_gap}]
+            }
+            diode {
+                lappend placed [list diode $x [expr {$top - 0.5}] [lindex $item 1] $kind]
                 set x [expr {$x + 1.2 + $::device_gap}]
             }
             cap {
@@ -364,6 +386,15 @@ foreach row $rows {
                 }
                 rect metal1 [expr {$cx - 0.55}] [expr {$ty - 0.15}] [expr {$cx + 0.55}] [expr {$ty + 0.15}]
                 mos_stub $lower $net $cx $ty
+            }
+            diode {
+                lassign $entry - tx ty net diode_kind
+                set cx [expr {$tx + 0.6}]
+                set type [expr {$diode_kind == "pmos" ? "pdiode" : "ndiode"}]
+                rect $type [expr {$cx - 0.225}] [expr {$ty - 0.225}] [expr {$cx + 0.225}] [expr {$ty + 0.225}]
+                rect ${type}c [expr {$cx - 0.155}] [expr {$ty - 0.155}] [expr {$cx + 0.155}] [expr {$ty + 0.155}]
+                rect metal1 [expr {$cx - 0.205}] [expr {$ty - 0.205}] [expr {$cx + 0.205}] [expr {$ty + 0.205}]
+                mos_stub $upper $net $cx $ty
             }
             cap {
                 lassign $entry - ox oy geometry top_net bottom_net
