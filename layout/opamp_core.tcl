@@ -101,12 +101,6 @@ foreach pair {a b} {
     mos XMH${upper}2 nmos $hold_w $hold_l g${pair}n en${pair}_b vss
 }
 
-# Give each enable track of a row its own antenna diode, because a metal2
-# piece that reaches its net only through metal3 gets no protection from a
-# diode elsewhere on the net.
-foreach net {ena ena_b enb enb_b} {
-    diode $net
-}
 tap vss
 mos XMDD0 nmos $driver_w $driver_l vss vss vss
 mos XMDA1 nmos $driver_w $driver_l outap gap vss
@@ -129,8 +123,6 @@ foreach pair {a b} {
     mos XMI2$pair nmos $inv_n_w $switch_l drv$pair en${pair}_b vss
     mos XMT1$pair nmos $switch_w $switch_l ctl$pair en${pair}_b vbp2
 }
-diode ena_b
-diode enb_b
 tap vss
 endrow nmos
 
@@ -151,6 +143,10 @@ foreach pair {a b} {
     mos XMI1$pair pmos $inv_p_w $switch_l drv$pair en${pair}_b sp$pair
     mos XMT2$pair pmos $switch_w $switch_l ctl$pair en$pair vbp2
 }
+# One p+ antenna diode in this N-well row on each enable track. The metal3 trunks join the
+# enable tracks of every row to them, and the metal2 pieces of the other rows stay within the
+# ratio on their own, so the kit's N-diode, whose model stalls the whole-circuit transients,
+# is not needed.
 foreach net {ena ena_b enb enb_b} {
     diode $net
 }

@@ -57,10 +57,6 @@ C {lab_pin.sym} 600 420 0 0 {name=l28 lab=vbp2}
 C {lab_pin.sym} 640 390 0 1 {name=l29 lab=vdda}
 C {lab_pin.sym} 640 420 0 1 {name=l30 lab=vdda}
 T {one load unit, so the drive ramps as the outputs fall} 690 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 100 580 0 0 {name=D1 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} 100 550 0 0 {name=l40 lab=en_b}
-C {lab_pin.sym} 100 610 0 0 {name=l41 lab=vss}
-T {antenna diode beside the en_b gates of the nmos row} 150 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/dpantenna.sym} 620 580 0 0 {name=D2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
 C {lab_pin.sym} 620 550 0 0 {name=l42 lab=vdda}
 C {lab_pin.sym} 620 610 0 0 {name=l43 lab=en}

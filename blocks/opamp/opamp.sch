@@ -200,16 +200,3 @@ C {sg13g2_pr/cap_cmim.sym} 1140 1220 0 0 {name=CMB2[3:0] model=cap_cmim w=6.4e-6
 C {lab_pin.sym} 1140 1190 0 0 {name=l115 lab=zbn}
 C {lab_pin.sym} 1140 1250 0 0 {name=l116 lab=outbn}
 T {matched to CMB1} 1210 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 100 1380 0 0 {name=DA1 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} 100 1350 0 0 {name=l117 lab=ena}
-C {lab_pin.sym} 100 1410 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/dantenna.sym} 360 1380 0 0 {name=DA2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} 360 1350 0 0 {name=l119 lab=ena_b}
-C {lab_pin.sym} 360 1410 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/dantenna.sym} 620 1380 0 0 {name=DB1 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} 620 1350 0 0 {name=l121 lab=enb}
-C {lab_pin.sym} 620 1410 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/dantenna.sym} 880 1380 0 0 {name=DB2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {lab_pin.sym} 880 1350 0 0 {name=l123 lab=enb_b}
-C {lab_pin.sym} 880 1410 0 0 {name=l124 lab=vss}
-T {antenna diodes beside the gate switches and holds, one on each enable track} 930 1420 0 0 0.2 0.2 {}
