@@ -199,10 +199,11 @@ of a later reading of the plan.
      - The kit's antenna deck flags 12 minimum gates on the enable tracks of the drawn core (Ant.b,
        ratios 207 to 352 against 200).
      - high
-     - Not fixed in the drawn core yet. A redraw with an antenna diode beside each enable gate gave
-       no item, but it stopped the whole-circuit transients (see the simulation-cost note) and was
-       taken back out.
-     - Open. The antenna target comes with the redrawn core.
+     - One p+ antenna diode of the kit on each enable track in the core's N-well row. N-diodes
+       in the other rows are not needed, and their kit model stalled the whole-circuit transients
+       (see the note on the antenna diodes).
+     - ``make antenna`` in ``make check`` (the kit's deck, one thread, on every drawn block; fails
+       on any item or a missing report); ``tests/test_antenna_report.py``.
    * - V2
      - The model's noise, offset and settling paths had no test.
      - high
