@@ -14,7 +14,7 @@ settling is over after about 2 us.
 
 The cause is not established. The drift is slow, grows with temperature and needs mismatch, which
 points at leakage of the off switches on the summing nodes and Miller plates that no longer
-cancels between the two halves. The charge that it moves within one phase is about 0.1 % of a full
-step, well inside what the loop shapes away, but it is not yet in the model's leak terms. The
+cancels between the two halves. Within one phase it moves the output by about 0.1 % of a full step.
+It is not yet in the model's leak terms, and its effect on the SNDR has not been simulated. The
 sine run of the whole circuit against the model (see the page on the sine run) is the place to
 compare it.
