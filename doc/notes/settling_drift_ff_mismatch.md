@@ -12,7 +12,9 @@ rises from 350.35 mV to 352.03 mV over the same span. The 0.1 % band is about 0.
 a few tenths of a millivolt in the last tenth of the phase fails the measure although the linear
 settling is over after about 2 us.
 
-The cause is not established. The drift is slow, grows with temperature and needs mismatch, which
+The T-switches on the summing nodes removed the larger creep that the nominal runs showed at this
+corner (see the note on the outputs creeping after settling), and what is left needs mismatch. Its
+cause is not established. The drift is slow, grows with temperature and needs mismatch, which
 points at leakage of the off switches on the summing nodes and Miller plates that no longer
 cancels between the two halves. Within one phase it moves the output by about 0.1 % of a full step.
 It is not yet in the model's leak terms, and its effect on the SNDR has not been simulated. The
