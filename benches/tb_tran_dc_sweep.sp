@@ -37,8 +37,9 @@ xbdout dout_buf dout vbench 0 sg13g2_buf_1
 xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
 
 .control
+* RDY rises at about 94 us and the 256th bit after it falls due at 8.08 ms
 save v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in) v(xdut.sump) v(xdut.sumn) v(xdut.ena) v(xdut.enb)
-tran 10n 8.25m 0 1u
+tran 10n 8.125m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata dc_sweep.txt v(clk) v(dout) v(rdy) v(xdut.outbp) v(xdut.outbn) v(xdut.done) v(ip) v(in) v(xdut.sump) v(xdut.sumn) v(xdut.ena) v(xdut.enb)

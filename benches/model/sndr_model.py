@@ -20,9 +20,9 @@ from model.params import (C_I1, C_I2, SWITCHED_1, SWITCHED_2, integrator_leak,  
                           model_parameters, noise_budget, write_parameters)
 from model.run_model import compile_model, run_model  # noqa: E402
 
-# A 1 dB grid over the sweep, then the 0.5 dB points on either side of its best amplitude
-COARSE_DBFS = np.arange(-14.0, -0.99, 1.0)
-FINE_STEP_DB = 0.5
+# A 2 dB grid over the sweep and its top end, then 1 dB and 0.5 dB steps on either side of the best
+COARSE_DBFS = np.append(np.arange(-14.0, -1.99, 2.0), -1.0)
+REFINE_STEPS_DB = (1.0, 0.5)
 F_TONE = 60.0
 NOISE_SEEDS = (1, 2, 3, 4)
 
@@ -73,7 +73,7 @@ def main():
 
         # sweep the amplitude of a coherent tone, every seed at each amplitude
         # SNDR rises with the amplitude up to the overload knee and falls past it, so the peak
-        # of the 0.5 dB grid lies next to the best point of the 1 dB grid.
+        # of the 0.5 dB grid lies beside the best point of the coarser grids.
         frequency = coherent_frequency(F_TONE)
         sweep = {}
 
@@ -89,10 +89,11 @@ def main():
 
         for amplitude_dbfs in COARSE_DBFS:
             convert(amplitude_dbfs)
-        coarse_best = max(sweep, key=lambda a: sweep[a][0])
-        for amplitude_dbfs in (coarse_best - FINE_STEP_DB, coarse_best + FINE_STEP_DB):
-            if COARSE_DBFS[0] <= amplitude_dbfs <= COARSE_DBFS[-1]:
-                convert(amplitude_dbfs)
+        for step in REFINE_STEPS_DB:
+            best_dbfs = max(sweep, key=lambda a: sweep[a][0])
+            for amplitude_dbfs in (best_dbfs - step, best_dbfs + step):
+                if COARSE_DBFS[0] <= amplitude_dbfs <= COARSE_DBFS[-1] and round(amplitude_dbfs, 2) not in sweep:
+                    convert(amplitude_dbfs)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"sndr_model: {error}")
     amplitudes_dbfs = np.array(sorted(sweep))
@@ -118,7 +119,7 @@ def main():
         handle.writelines(f"{f:.4f},{p:.3f}\n" for f, p in zip(frequencies, power))
 
     # compare with the ideal loop on the whole 0.5 dB grid
-    ideal, _ = peak_sqnr(10 ** (np.arange(COARSE_DBFS[0], COARSE_DBFS[-1] + 0.01, FINE_STEP_DB) / 20))
+    ideal, _ = peak_sqnr(10 ** (np.arange(COARSE_DBFS[0], COARSE_DBFS[-1] + 0.01, REFINE_STEPS_DB[-1]) / 20))
     print(f"ideal_peak_sqnr_db = {ideal:.2f}")
     print(f"noise_seeds = {len(NOISE_SEEDS)}")
     print(f"peak_amplitude_dbfs = {amplitudes_dbfs[best]:.1f}")
