@@ -87,9 +87,29 @@ node that rshunt keeps solvable. The decks keep the default solver and rshunt, a
 clock points and, in the long decks (dc_sweep, wakeup, power_run, the long run), the 1 us maximum
 step. power_down keeps 200 ns, because its current averages sit within 0.1 nA of the limit.
 
+## Smaller decks around the long ones
+
+The rest of the sign-off was cut where a deck simulated more than its figures need:
+
+| Change | Effect |
+|---|---|
+| The wake-up bench runs the modulator twice, one alignment a deck, and the late release stops at 250 us, once RDY has risen, instead of two modulators for 1.45 ms | 5.6 against 7.7 CPU-minutes at ss_1p08V_0C, figures within 0.4 mV |
+| The comparator, opamp and integrators come first in the modulator's netlist, so the model's block decks keep the die of the whole circuit without the idle sequencer and phase generator that only took mismatch draws | the comparator's offset deck takes 4 instead of 36 CPU-seconds |
+| The model's amplitude sweep runs a 2 dB grid and refines by 1 dB and 0.5 dB around its best point (12 amplitudes instead of 27, four records each) | about 80 instead of 175 CPU-seconds a corner or sample, the same peak within 0.02 dB at typical |
+| The DC deck ends 46 us after its 256th bit (8.125 ms) | 1.5 % of each long deck |
+| A fault's sign-off run is counted through its own runs, and a command that prints its own CPU and its children's (compose and the model's sweep) is counted by that figure instead of its wall time | the sum no longer counts a fault's 4.6 minutes twice or a loaded machine's waiting |
+
+trtol 2 was tried once more on the full dc_sweep deck at 0.3 of full scale: at tt_1p20V_27C it gave
+the same figures in 855 against about 1080 CPU-seconds, but at ss_1p08V_0C it stopped at 7.34 ms
+with 'timestep too small' at a p+ antenna diode of the core, so trtol stays 1.
+
+The CPU time of a run also follows the load of the machine. The tt deck at 0.3 of full scale took
+960 CPU-seconds in the clean-clone sign-off of 449ce21 and 1169 in a scratch run beside seven other
+simulations, with the design changed only by the antenna diodes and the order of the netlist.
+
 ## What remains
 
-At about 18 CPU-minutes for each of eight long decks and about 10 for each of four wake-up runs the
-sign-off stays above 180 CPU-minutes, so cpu_budget stays in the pending list with the sum that
-`make cpu` prints. Further savings need fewer devices in the logic, or a cure for the stops above
-trtol 1.
+The long decks (five at typical and one at each other corner, about 16 to 19 CPU-minutes each)
+hold about two thirds of the sign-off, so the 10-minute line for one of them stays in the
+pending list, and the whole sum is printed by `make cpu` after each sign-off. Further savings need
+fewer devices in the logic, or a cure for the stops above trtol 1.
