@@ -57,6 +57,22 @@ gone and the bench reads 6.1 nA, but the control nodes sit at VDDA for the whole
 the cmfb_headroom row (at least 100 mV below VDDA once the supplies are up) does not allow, and pair
 A's common-mode error at ready rises from 14.2 to 18.9 mV against 20 mV. Neither change is kept.
 
+## How far it falls
+
+A scratch copy of the bench that stays in power-down for 1.1 ms after the phase 1 entry (extracted
+core with the antenna diodes, ff_1p32V_70C) gives these two-cycle averages of the VDDA current:
+
+| Cycles after the entry | Current (nA) |
+|---|---|
+| 2 | 50.07 |
+| 8 | 48.23 |
+| 14 | 46.77 |
+| 20 | 46.14 |
+| 35 | 45.90 |
+
+The current settles near 45.9 nA after about 20 cycles, so the 40 nA margin is missed by about
+6 nA even when settled. The sign-off bench keeps its shorter window, which reads high.
+
 A driver that leaks less is a change inside opamp_core: for example an NMOS footer under each pair's
 drivers that is off in power-down, or a power-down state in which the drivers' drains are not at
 VDDA while the control nodes stay inside the headroom row.
