@@ -3,12 +3,12 @@
 # Device sizes (um), following blocks/opamp/opamp.sch and blocks/cmfb/cmfb.sch
 set tail_w 1.0;     set tail_l 2.0;  set tail_units 6
 set input_w 4.0;    set input_l 2.0
-set diode_w 1.2;    set cross_w 1.08; set load_l 4.0
+set diode_w 1.2;    set cross_w 1.06; set load_l 4.0
 set gate_w 0.3;     set gate_l 0.13
 set hold_w 0.15;    set hold_l 0.13
-set driver_w 2.6;   set driver_l 4.0
+set driver_w 2.8;   set driver_l 4.0
 set out_load_w 0.5; set out_load_l 0.5; set out_load_units 5
-set null_w 0.15;    set null_l 16.0
+set null_w 0.15;    set null_l 16.0; set plate_dummy_l 8.0
 set miller_units {a 6 b 4}
 set unit_cap 6.4
 set sense_units 2;  set refresh_units 2
@@ -23,6 +23,12 @@ set row_clear 0.5
 set cap_pitch 8.4
 
 set ports {vinp vinn outap outan outbp outbn ena ena_b mza enb enb_b mzb vbp1 vbp2 vdda vss}
+
+# Nodes whose neighbours must be alike on both halves
+set twins {{o1p o1n} {zap zan} {zbp zbn}}
+
+# Five units a side can't share a centroid in a row of ten, so a dummy (0) stands in the middle
+set out_load_order {1 2 2 1 2 0 1 1 2 1 2}
 
 # Helpers
 proc snap {value} {
@@ -67,11 +73,15 @@ proc endrow {kind} {
 # Input row: common-centroid input pair and tail, each between dummies
 tap vdda
 mos XMD0 pmos [expr {$input_w / 2}] $input_l vdda vdda vdda
+# Halves b and d are drawn mirrored, so each output meets its own kind across every gap
 foreach {side half} {1 a 2 b 2 c 1 d} {
+    set terminals [expr {$half in {b d} ? {tail o1} : {o1 tail}}]
+    set drain [string map {o1 o1p} [lindex $terminals 0]]
+    set source [string map {o1 o1p} [lindex $terminals 1]]
     if {$side == 1} {
-        mos XM1$half pmos [expr {$input_w / 2}] $input_l o1p vinp tail
+        mos XM1$half pmos [expr {$input_w / 2}] $input_l $drain vinp $source
     } else {
-        mos XM2$half pmos [expr {$input_w / 2}] $input_l o1n vinn tail
+        mos XM2$half pmos [expr {$input_w / 2}] $input_l [string map {o1p o1n} $drain] vinn [string map {o1p o1n} $source]
     }
 }
 mos XMD1 pmos [expr {$input_w / 2}] $input_l vdda vdda vdda
@@ -86,18 +96,27 @@ endrow pmos
 
 # First-stage loads, driver gate switches and output drivers
 tap vss
-mos XMLD0 nmos $diode_w $load_l vss vss vss
-mos XM3 nmos $diode_w $load_l o1p o1p vss
-mos XM4 nmos $cross_w $load_l o1p o1n vss
-mos XM6 nmos $cross_w $load_l o1n o1p vss
-mos XM5 nmos $diode_w $load_l o1n o1n vss
-mos XMLD1 nmos $diode_w $load_l vss vss vss
+mos XMLD0 nmos [expr {$diode_w / 2}] $load_l vss vss vss
+foreach half {a b} {
+    set loads {XM3 XM4 XM6 XM5}
+    if {$half == "b"} {
+        tap vss
+        set loads [lreverse $loads]
+    }
+    foreach name $loads {
+        set w [expr {$name in {XM3 XM5} ? $diode_w : $cross_w}]
+        set drain [expr {$name in {XM3 XM4} ? "o1p" : "o1n"}]
+        set gate [expr {$name in {XM3 XM6} ? "o1p" : "o1n"}]
+        mos $name$half nmos [expr {$w / 2}] $load_l $drain $gate vss
+    }
+}
+mos XMLD1 nmos [expr {$diode_w / 2}] $load_l vss vss vss
 tap vss
 foreach pair {a b} {
     set upper [string toupper $pair]
+    mos XMH${upper}1 nmos $hold_w $hold_l vss en${pair}_b g${pair}p
     mos XMG${upper}1 nmos $gate_w $gate_l g${pair}p en$pair o1p
-    mos XMG${upper}2 nmos $gate_w $gate_l g${pair}n en$pair o1n
-    mos XMH${upper}1 nmos $hold_w $hold_l g${pair}p en${pair}_b vss
+    mos XMG${upper}2 nmos $gate_w $gate_l o1n en$pair g${pair}n
     mos XMH${upper}2 nmos $hold_w $hold_l g${pair}n en${pair}_b vss
 }
 
@@ -105,18 +124,28 @@ tap vss
 mos XMDD0 nmos $driver_w $driver_l vss vss vss
 mos XMDA1 nmos $driver_w $driver_l outap gap vss
 mos XMDB1 nmos $driver_w $driver_l outbp gbp vss
-mos XMDB2 nmos $driver_w $driver_l outbn gbn vss
-mos XMDA2 nmos $driver_w $driver_l outan gan vss
+mos XMDB2 nmos $driver_w $driver_l vss gbn outbn
+mos XMDA2 nmos $driver_w $driver_l vss gan outan
 mos XMDD1 nmos $driver_w $driver_l vss vss vss
 tap vss
 endrow nmos
 
-# Nulling devices and CMFB switches
+# Nulling devices
 foreach pair {a b} {
     set upper [string toupper $pair]
     tap vss
-    mos XMZ${upper}1 nmos $null_w $null_l o1p mz$pair z${pair}p
+    mos XMZ${upper}1 nmos $null_w $null_l z${pair}p mz$pair o1p
     mos XMZ${upper}2 nmos $null_w $null_l o1n mz$pair z${pair}n
+}
+tap vss
+endrow nmos
+
+# Plate dummies and CMFB switches
+foreach pair {a b} {
+    set upper [string toupper $pair]
+    tap vss
+    mos XMZ${upper}3 nmos $null_w $plate_dummy_l z${pair}p en${pair}_b z${pair}p
+    mos XMZ${upper}4 nmos $null_w $plate_dummy_l z${pair}n en${pair}_b z${pair}n
 }
 tap vss
 foreach pair {a b} {
@@ -131,7 +160,11 @@ foreach pair {a b} {
     set upper [string toupper $pair]
     tap vdda
     set count(1) 0; set count(2) 0
-    foreach side [centroid 1 2 $out_load_units] {
+    foreach side $out_load_order {
+        if {$side == 0} {
+            mos XMLD$upper pmos $out_load_w $out_load_l vdda vdda vdda
+            continue
+        }
         set net [expr {$side == 1 ? "out${pair}p" : "out${pair}n"}]
         mos "XML$upper$side\[$count($side)\]" pmos $out_load_w $out_load_l $net ctl$pair vdda
         incr count($side)
@@ -178,26 +211,28 @@ foreach part [list [lrange $block 0 [expr {$half - 1}]] [lreverse [lrange $block
     endrow cap
 }
 
-# Miller capacitors, two rows for each pair, the second row the complement of the first
-foreach pair {a b} {
-    set upper [string toupper $pair]
-    set units [dict get $miller_units $pair]
-    set count(1) 0; set count(2) 0
-    foreach flip {0 1} {
+# Miller capacitors, the two pairs side by side in two rows, the second row the complement of the first
+foreach flip {0 1} {
+    foreach pair {a b} {
+        set upper [string toupper $pair]
+        set units [dict get $miller_units $pair]
         set order [centroid [expr {1 + $flip}] [expr {2 - $flip}] $units]
         foreach side [lrange $order 0 [expr {$units - 1}]] {
             set pole [expr {$side == 1 ? "p" : "n"}]
-            cap "XCM$upper$side\[$count($side)\]" z$pair$pole out$pair$pole
-            incr count($side)
+            if {![info exists count($pair$side)]} {set count($pair$side) 0}
+            cap "XCM$upper$side\[$count($pair$side)\]" z$pair$pole out$pair$pole
+            incr count($pair$side)
         }
-        endrow cap
     }
+    endrow cap
 }
 
 # Start the cell
 load opamp_core -silent
 box values 0 0 0 0
 set pads {}
+set shields {}
+set twin_tracks {}
 set row_number 0
 set y 0.0
 set right 0.0
@@ -230,19 +265,49 @@ proc device {type w l} {
 }
 
 # Add a band of tracks below y, one track for each net
+# Each half of a twin pair gets a grounded shield track on either side, one
+# free track away to keep its load down, and the same length as its other
+# half, so that both halves see the same neighbours.
 proc band {nets} {
-    global y pitch
-    # keep the first-stage outputs on the outer tracks, away from each other
-    if {"o1p" in $nets && "o1n" in $nets} {
-        set nets [concat o1p [lsearch -all -inline -not -regexp $nets {^o1[pn]$}] o1n]
+    global y pitch twins
+    # the driver gate nets go above the twins, because a gate switch's two
+    # stubs run 0.5 um apart down to the first-stage output tracks
+    set order [lmap net $nets {expr {[regexp {^g[ab][pn]$} $net] && "o1p" in $nets ? $net : [continue]}}]
+    # a plate twin swaps its order from one band to the next, as its Miller rows do
+    foreach twin $twins {
+        if {[string match z* [lindex $twin 0]] && [incr ::twin_bands($twin)] % 2 == 0} {
+            set twin [lreverse $twin]
+        }
+        set present [lmap net $twin {expr {$net in $nets ? $net : [continue]}}]
+        foreach net $present {
+            lappend order shield space $net space
+        }
     }
+    if {$order ne {}} {lappend order shield}
+    set all_twins [concat {*}$twins]
+    foreach net $nets {
+        if {$net ni $all_twins && $net ni $order} {lappend order $net}
+    }
+
     set tracks {}
     set i 0
-    foreach net $nets {
-        dict set tracks $net [expr {$y - 0.45 - $i * $pitch}]
+    foreach net $order {
+        set track [expr {$y - 0.45 - $i * $pitch}]
+        if {$net == "shield"} {
+            lappend ::shields $track
+        } elseif {$net != "space"} {
+            dict set tracks $net $track
+        }
         incr i
     }
-    set y [expr {$y - 0.3 - [llength $nets] * $pitch}]
+    # give both halves of every differential net the same length, so that a trunk crosses both or neither
+    foreach positive [dict keys $tracks] {
+        set negative [regsub {p$} $positive n]
+        if {$negative ne $positive && [dict exists $tracks $negative]} {
+            lappend ::twin_tracks [list $positive [dict get $tracks $positive] $negative [dict get $tracks $negative]]
+        }
+    }
+    set y [expr {$y - 0.3 - [llength $order] * $pitch}]
     return $tracks
 }
 
@@ -348,6 +413,9 @@ foreach row $rows {
                 getcell $cell child 0 0 parent [snap $ox] [snap $oy]
                 identify $name
                 lappend placed [list cap $ox $oy $geometry $top_net $bottom_net]
+                if {[regexp {^z([ab])[pn]$} $top_net - pair]} {
+                    lappend array_x($pair) [expr {$ox - $cap_pitch / 2}] [expr {$ox + $cap_pitch / 2}]
+                }
                 set x [expr {$x + $cap_pitch}]
                 set bottom [expr {min($bottom, $oy - $cap_pitch / 2 - 1.2)}]
             }
@@ -411,46 +479,106 @@ foreach row $rows {
     }
 }
 
-# Trunks on metal3 near their stubs, first-stage outputs first and kept apart
-set trunks {}
-set order [concat {o1p o1n} [lsearch -all -inline -not -regexp [lsort [array names ends]] {^o1[pn]$}]]
-foreach net $order {
-    if {![info exists ends($net)]} continue
-    set xs {}
+# Find a free column for a group of trunks at the given offsets from x
+proc clear_column {x offsets low high range} {
+    foreach offset $offsets {
+        set column [expr {$x + $offset}]
+        if {$column < [lindex $range 0] + 0.5 || $column > [lindex $range 1] - 0.5} {return 0}
+        foreach other $::trunks {
+            lassign $other - ox olow ohigh
+            if {abs($column - $ox) < $::pitch && $low < $ohigh + 0.5 && $high > $olow - 0.5} {return 0}
+        }
+        foreach pad $::pads {
+            lassign $pad px py
+            if {abs($column - $px) < 0.6 && $py > $low - 0.5 && $py < $high + 0.5} {return 0}
+        }
+    }
+    return 1
+}
+
+proc find_column {mean offsets low high range} {
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [snap [expr {$mean + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $::pitch}]]
+        if {[clear_column $x $offsets $low $high $range]} {return $x}
+    }
+    error "no room for a trunk near $mean"
+}
+
+proc trunk {net x low high levels} {
+    lappend ::trunks [list $net $x $low $high]
+    rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+    foreach track $levels {
+        rect via2 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
+        lappend ::spans($net,$track) $x
+    }
+}
+
+# Collect the stubs of each net by track
+foreach net [array names ends] {
     foreach end $ends($net) {
-        lappend xs [lindex $end 0]
         lappend spans($net,[lindex $end 1]) [lindex $end 0]
     }
-    set levels [lsort -unique -real [lmap end $ends($net) {lindex $end 1}]]
-    set low [lindex $levels 0]
-    set high [expr {max([lindex $levels end], $low + 0.4)}]
+    set levels($net) [lsort -unique -real [lmap end $ends($net) {lindex $end 1}]]
+}
+set levels(vss) [lsort -unique -real [concat $levels(vss) $shields]]
 
-    if {[llength $levels] > 1} {
-        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        for {set step 0} {1} {incr step} {
-            set x [snap [expr {$mean + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $pitch}]]
-            set clear 1
-            foreach other $trunks {
-                lassign $other other_net ox olow ohigh
-                set space [expr {"$net$other_net" in {o1po1n o1no1p} ? 4.0 : $pitch}]
-                if {abs($x - $ox) < $space && $low < $ohigh + 0.5 && $high > $olow - 0.5} {set clear 0}
-            }
-            foreach pad $pads {
-                lassign $pad px py
-                if {abs($x - $px) < 0.6 && $py > $low - 0.5 && $py < $high + 0.5} {set clear 0}
-            }
-            if {$clear} break
-        }
-        lappend trunks [list $net $x $low $high]
-        rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
-        foreach track $levels {
-            rect via2 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
-            lappend spans($net,$track) $x
-        }
+# Twin trunks side by side between grounded trunks, a plate's over its own Miller array
+# A pair's output trunks keep over its own array too, so no plate trunk crosses the other pair's outputs.
+set trunks {}
+foreach twin $twins {
+    lassign $twin positive negative
+    if {![info exists ends($positive)] || ![info exists ends($negative)]} continue
+    set all [concat $levels($positive) $levels($negative)]
+    set low [tcl::mathfunc::min {*}$all]
+    set high [tcl::mathfunc::max {*}$all]
+    set range {-1e9 1e9}
+    if {[regexp {^z([ab])p$} $positive - pair]} {
+        set range [list [tcl::mathfunc::min {*}$array_x($pair)] [tcl::mathfunc::max {*}$array_x($pair)]]
     }
+    set xs [lmap end [concat $ends($positive) $ends($negative)] {lindex $end 0}]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs] - ($positive == "o1p" ? 2 : 1) * $pitch}]
+    # the plate trunks pass between capacitor stubs, so only the first-stage outputs get wider spacing
+    set step [expr {$positive == "o1p" ? 2 * $pitch : $pitch}]
+    set x [find_column $mean [lmap offset {-1 0 1 2 3} {expr {$offset * $step}}] $low $high $range]
+    trunk $positive $x $low $high $levels($positive)
+    trunk $negative [expr {$x + 2 * $step}] $low $high $levels($negative)
+    set grounded [lmap track $shields {expr {$track >= $low - 0.01 && $track <= $high + 0.01 ? $track : [continue]}}]
+    foreach offset {-1 1 3} {
+        trunk vss [expr {$x + $offset * $step}] $low $high $grounded
+    }
+}
 
-    # Tracks on metal2, labelled at the first stub
-    foreach track $levels {
+# Other trunks near their stubs
+set twin_nets [concat {*}$twins]
+set order [concat $twin_nets [lsearch -all -inline -not -regexp [lsort [array names ends]] {^(o1|z[ab])[pn]$}]]
+foreach net $order {
+    if {$net in $twin_nets || [llength $levels($net)] < 2} continue
+    set low [lindex $levels($net) 0]
+    set high [lindex $levels($net) end]
+    set xs [lmap end $ends($net) {lindex $end 0}]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set range {-1e9 1e9}
+    if {[regexp {^out([ab])[pn]$} $net - pair]} {
+        set range [list [tcl::mathfunc::min {*}$array_x($pair)] [tcl::mathfunc::max {*}$array_x($pair)]]
+    }
+    trunk $net [find_column $mean 0 $low $high $range] $low $high $levels($net)
+}
+
+# Shields across the whole cell, twin tracks as long as each other
+foreach track $shields {
+    lappend spans(vss,$track) 0.0 [expr {$right - $device_gap}]
+}
+foreach twin $twin_tracks {
+    lassign $twin positive positive_track negative negative_track
+    set xs [concat $spans($positive,$positive_track) $spans($negative,$negative_track)]
+    set spans($positive,$positive_track) $xs
+    set spans($negative,$negative_track) $xs
+}
+
+# Tracks on metal2, labelled at the first stub
+foreach net $order {
+    if {![info exists ends($net)]} continue
+    foreach track $levels($net) {
         set x0 [tcl::mathfunc::min {*}$spans($net,$track)]
         set x1 [tcl::mathfunc::max {*}$spans($net,$track)]
         rect metal2 [expr {$x0 - 0.15}] [expr {$track - 0.15}] [expr {$x1 + 0.15}] [expr {$track + 0.15}]

@@ -46,19 +46,19 @@ C {lab_pin.sym} 1640 100 0 0 {name=l14 lab=o1p}
 C {lab_pin.sym} 1680 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1680 100 0 1 {name=l16 lab=vss}
 T {diode half of the load sets the output CM, area for mismatch} 1730 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=M4 l=4u w=1.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=M4 l=4u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l17 lab=o1p}
 C {lab_pin.sym} 80 260 0 0 {name=l18 lab=o1n}
 C {lab_pin.sym} 120 290 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 260 0 1 {name=l20 lab=vss}
-T {cross half at 0.9 of the diode for gain} 170 300 0 0 0.2 0.2 {}
+T {cross half at 0.88 of the diode, drawn as two 0.53 um halves} 170 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M5 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l21 lab=o1n}
 C {lab_pin.sym} 600 260 0 0 {name=l22 lab=o1n}
 C {lab_pin.sym} 640 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 640 260 0 1 {name=l24 lab=vss}
 T {matched to M3} 690 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=M6 l=4u w=1.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 260 0 0 {name=M6 l=4u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 230 0 1 {name=l25 lab=o1n}
 C {lab_pin.sym} 1120 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 1160 290 0 1 {name=l27 lab=vss}
@@ -88,13 +88,13 @@ C {lab_pin.sym} 1120 420 0 0 {name=l42 lab=ena_b}
 C {lab_pin.sym} 1160 450 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1160 420 0 1 {name=l44 lab=vss}
 T {matched to MHA1} 1210 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MDA1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MDA1 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 390 0 1 {name=l45 lab=outap}
 C {lab_pin.sym} 1640 420 0 0 {name=l46 lab=gap}
 C {lab_pin.sym} 1680 450 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1680 420 0 1 {name=l48 lab=vss}
-T {mirrors the loads at up to 5/3 of a first-stage side, same L} 1730 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MDA2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirrors the 1.2/4 um diode load at 2.8/4 um, same L} 1730 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MDA2 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l49 lab=outan}
 C {lab_pin.sym} 80 580 0 0 {name=l50 lab=gan}
 C {lab_pin.sym} 120 610 0 1 {name=l51 lab=vss}
@@ -156,13 +156,13 @@ C {lab_pin.sym} 1120 900 0 0 {name=l86 lab=enb_b}
 C {lab_pin.sym} 1160 930 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1160 900 0 1 {name=l88 lab=vss}
 T {matched to MHB1} 1210 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 900 0 0 {name=MDB1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 900 0 0 {name=MDB1 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 870 0 1 {name=l89 lab=outbp}
 C {lab_pin.sym} 1640 900 0 0 {name=l90 lab=gbp}
 C {lab_pin.sym} 1680 930 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1680 900 0 1 {name=l92 lab=vss}
 T {same as pair A} 1730 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MDB2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MDB2 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1030 0 1 {name=l93 lab=outbn}
 C {lab_pin.sym} 80 1060 0 0 {name=l94 lab=gbn}
 C {lab_pin.sym} 120 1090 0 1 {name=l95 lab=vss}
@@ -200,3 +200,24 @@ C {sg13g2_pr/cap_cmim.sym} 1140 1220 0 0 {name=CMB2[3:0] model=cap_cmim w=6.4e-6
 C {lab_pin.sym} 1140 1190 0 0 {name=l115 lab=zbn}
 C {lab_pin.sym} 1140 1250 0 0 {name=l116 lab=outbn}
 T {matched to CMB1} 1210 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1540 0 0 {name=MZA3 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1510 0 1 {name=l125 lab=zap}
+C {lab_pin.sym} 80 1540 0 0 {name=l126 lab=ena_b}
+C {lab_pin.sym} 120 1570 0 1 {name=l127 lab=zap}
+C {lab_pin.sym} 120 1540 0 1 {name=l128 lab=vss}
+T {half-size dummy of MZA1 on the plate, so the plate gets back the channel charge that MZA1 leaves when it opens} 170 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1540 0 0 {name=MZA4 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1510 0 1 {name=l129 lab=zan}
+C {lab_pin.sym} 600 1540 0 0 {name=l130 lab=ena_b}
+C {lab_pin.sym} 640 1570 0 1 {name=l131 lab=zan}
+C {lab_pin.sym} 640 1540 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1540 0 0 {name=MZB3 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 1510 0 1 {name=l133 lab=zbp}
+C {lab_pin.sym} 1120 1540 0 0 {name=l134 lab=enb_b}
+C {lab_pin.sym} 1160 1570 0 1 {name=l135 lab=zbp}
+C {lab_pin.sym} 1160 1540 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1540 0 0 {name=MZB4 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1510 0 1 {name=l137 lab=zbn}
+C {lab_pin.sym} 1640 1540 0 0 {name=l138 lab=enb_b}
+C {lab_pin.sym} 1680 1570 0 1 {name=l139 lab=zbn}
+C {lab_pin.sym} 1680 1540 0 1 {name=l140 lab=vss}
