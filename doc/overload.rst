@@ -18,15 +18,15 @@ Results
    * - Figure
      - ff_1p32V_70C
    * - Lowest floating Miller plate
-     - -357 mV (``xdut.xop.xamp_zbp``, cycle 36.0 after ready)
+     - -164 mV (``xdut.xop.xamp_zbp``, cycle 22.0 after ready)
    * - Lowest first-stage output
-     - -215 mV (``xdut.xop.xamp_o1p``, cycle 28.0 after ready)
+     - -180 mV (``xdut.xop.xamp_o1p``, cycle 31.0 after ready)
    * - Lowest summing node
-     - -175 mV (``xdut.sumn``, cycle 31.5 after ready)
+     - -198 mV (``xdut.sumn``, cycle 31.5 after ready)
    * - Lowest output of either pair (reported)
-     - -276 mV (``xdut.outbn``, cycle 35.0 after ready)
+     - -167 mV (``xdut.outbn``, cycle 34.0 after ready)
    * - Met (every judged level at or above -300 mV)
-     - no
+     - yes
    * - Share of ones while overloaded
      - 0.969
    * - Cycles after the step until the bits track
@@ -34,11 +34,11 @@ Results
    * - Sinc2 mean from there to the end of the run
      - 0.2894 of full scale
    * - CPU time of ngspice
-     - 513 s
+     - 489 s
    * - Finished
-     - 2026-12-23 10:08 UTC
+     - 2026-12-23 17:35 UTC
    * - Revision
-     - 425e605ea328 with local changes
+     - 23688b0a745b
    * - Circuit
      - opamp_core extracted, rest schematic
 
