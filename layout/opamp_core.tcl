@@ -6,7 +6,7 @@ set input_w 4.0;    set input_l 2.0
 set diode_w 1.2;    set cross_w 1.06; set load_l 4.0
 set gate_w 0.3;     set gate_l 0.13
 set hold_w 0.15;    set hold_l 0.13
-set driver_w 2.8;   set driver_l 4.0
+set driver_w 2.6;   set driver_l 4.0
 set out_load_w 0.5; set out_load_l 0.5; set out_load_units 5
 set null_w 0.15;    set null_l 16.0; set plate_dummy_l 8.0
 set miller_units {a 6 b 4}

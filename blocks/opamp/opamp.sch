@@ -88,13 +88,13 @@ C {lab_pin.sym} 1120 420 0 0 {name=l42 lab=ena_b}
 C {lab_pin.sym} 1160 450 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1160 420 0 1 {name=l44 lab=vss}
 T {matched to MHA1} 1210 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MDA1 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MDA1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 390 0 1 {name=l45 lab=outap}
 C {lab_pin.sym} 1640 420 0 0 {name=l46 lab=gap}
 C {lab_pin.sym} 1680 450 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1680 420 0 1 {name=l48 lab=vss}
-T {mirrors the 1.2/4 um diode load at 2.8/4 um, same L} 1730 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MDA2 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirrors the 1.2/4 um diode load at 2.6/4 um, same L} 1730 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MDA2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l49 lab=outan}
 C {lab_pin.sym} 80 580 0 0 {name=l50 lab=gan}
 C {lab_pin.sym} 120 610 0 1 {name=l51 lab=vss}
@@ -156,13 +156,13 @@ C {lab_pin.sym} 1120 900 0 0 {name=l86 lab=enb_b}
 C {lab_pin.sym} 1160 930 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1160 900 0 1 {name=l88 lab=vss}
 T {matched to MHB1} 1210 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 900 0 0 {name=MDB1 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 900 0 0 {name=MDB1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 870 0 1 {name=l89 lab=outbp}
 C {lab_pin.sym} 1640 900 0 0 {name=l90 lab=gbp}
 C {lab_pin.sym} 1680 930 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1680 900 0 1 {name=l92 lab=vss}
 T {same as pair A} 1730 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MDB2 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MDB2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1030 0 1 {name=l93 lab=outbn}
 C {lab_pin.sym} 80 1060 0 0 {name=l94 lab=gbn}
 C {lab_pin.sym} 120 1090 0 1 {name=l95 lab=vss}
