@@ -18,13 +18,13 @@ Results
    * - Figure
      - ff_1p32V_70C
    * - Lowest floating Miller plate
-     - -164 mV (``xdut.xop.xamp_zbp``, cycle 22.0 after ready)
+     - -164 mV (``xdut.xop.xamp_zbp``, cycle 27.0 after ready)
    * - Lowest first-stage output
-     - -180 mV (``xdut.xop.xamp_o1p``, cycle 31.0 after ready)
+     - -182 mV (``xdut.xop.xamp_o1p``, cycle 31.0 after ready)
    * - Lowest summing node
      - -198 mV (``xdut.sumn``, cycle 31.5 after ready)
    * - Lowest output of either pair (reported)
-     - -167 mV (``xdut.outbn``, cycle 34.0 after ready)
+     - -165 mV (``xdut.outbn``, cycle 34.0 after ready)
    * - Met (every judged level at or above -300 mV)
      - yes
    * - Share of ones while overloaded
@@ -34,11 +34,11 @@ Results
    * - Sinc2 mean from there to the end of the run
      - 0.2894 of full scale
    * - CPU time of ngspice
-     - 489 s
+     - 516 s
    * - Finished
-     - 2026-12-23 17:35 UTC
+     - 2026-12-23 18:01 UTC
    * - Revision
-     - 23688b0a745b
+     - d5abad3b55b6
    * - Circuit
      - opamp_core extracted, rest schematic
 
