@@ -35,3 +35,6 @@ as the control nodes are, gave a direct operating point in samples 5, 14 and 17,
 within 0.7 deg of those with the dummies moved off the plates. The path is six orders above the
 loop's own DC paths, so it leaves the loop alone. With 1e11 ohm, sample 5 fell back again, so the
 value must be checked over all 20 samples at every corner before the path goes into the benches.
+
+With the drivers back at 2.6 um (revision d5abad3) the draws changed, and samples 15 and 17 at
+ss_1p08V_0C gave no value. The same 1e12 ohm paths gave both a direct operating point.
