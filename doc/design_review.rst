@@ -228,21 +228,31 @@ of a later reading of the plan.
    * - V5
      - Floating Miller plates fall below VSS when their switch opens, -0.36 V in overload.
      - medium
-     - ``make overload`` records the lowest plate, first-stage output and summing node and the
-       cycles to track again (``doc/overload.rst``). A half-size dummy on each plate held the plates
-       to -247 mV in a hand-edited netlist; it is not in the drawn core yet. settling prints
-       ``v_sum_inphase_min_mv``.
-     - ``make overload``; ``overload_plates`` is pending.
+     - Each Miller plate carries a half-size dummy capacitor switched by the pair's off enable, so
+       the plate's charge is shared when its nulling device opens. In overload at ff_1p32V_70C the
+       lowest plate is -164 mV, the lowest first-stage output -182 mV and the lowest summing node
+       -198 mV, and the bits track again 10 cycles after the step (extracted core, ``make
+       overload`` on d5abad3). settling prints ``v_sum_inphase_min_mv``.
+     - ``make overload`` (``doc/overload.rst``), outside CI; ``summing_floor`` and
+       ``summing_floor_conversion`` in the sign-off.
    * - V6
      - Nothing checked the matching of the drawn core, and the planted layout fault was a size error.
      - medium
-     - A centroid bench and an AABB fault were written with the redrawn core and left with it.
-     - Open.
+     - The first-stage and output loads, the input pair, the Miller arrays and the CMFB capacitors
+       are drawn in common centroid. A centroid bench reads the instance positions of the drawn core,
+       checks them against the extracted netlist and prints the centroid offset of each matched
+       group, all 0 um now. An input pair drawn AABB is planted against those rows (7.4 um), and
+       the uncrossed input pair stays as an LVS fault.
+     - Nine centroid rows of ``signoff/opamp_core.toml`` and the fault ``input_pair_aabb``;
+       ``tests/test_centroid.py``.
    * - V7
      - The first-stage outputs and the Miller plates see one-sided coupling in the drawn core.
      - medium
-     - The redrawn core balanced them within 0.2 fF; it is not in the sign-off yet.
-     - Open.
+     - o1p and o1n run as shielded twin tracks, and the Miller arrays of each pair lie side by side
+       with the same neighbours. On the extracted netlist every non-supply net couples to the two
+       halves within 0.115 fF (first stage), 0.133 fF (plates of pair A) and 0.095 fF (plates of
+       pair B), against 0.2 fF.
+     - The coupling rows of ``signoff/opamp_core.toml``; ``tests/test_coupling.py``.
    * - V8
      - The model's block decks did not draw the mismatch of the die of the whole circuit.
      - medium
