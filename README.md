@@ -96,9 +96,15 @@ from ngspice's transient fallback fails, and the deck then starts again from the
 transient. Seed 21 now gives +5.35 mV, where the fallback had left -45 mV.
 
 The drawn core (`signoff run signoff/opamp_core.toml`) passes DRC with zero errors and LVS, takes
-12,555 um^2, and gives pair A 62.6 to 81.1 deg of phase margin over the four corners on the extracted
-netlist with its integrator load (the locked limit is 55 deg). Its planted fault, an uncrossed input
-pair, fails LVS. Its picture is `doc/opamp_core_layout.png`.
+20,462 um^2, and gives pair A 56.0 to 79.9 deg of phase margin over the four corners on the extracted
+netlist with its integrator load (the locked limit is 55 deg). Its loads, input pair, Miller arrays
+and CMFB capacitors are drawn in common centroid, and nine project rows hold each group's centroid
+offset at 0 um. Every non-supply net couples to the two first-stage outputs, and to the two Miller
+plates of each pair, within 0.2 fF on the extracted netlist (0.133 fF at most). Each Miller plate
+carries a half-size dummy, and each enable track a p+ antenna diode, so the kit's antenna deck
+(`make antenna`) finds no item. Its planted faults are an uncrossed input pair, which fails LVS, and
+an input pair drawn AABB, which fails the input pair's centroid row. Its picture is
+`doc/opamp_core_layout.png`.
 
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
@@ -117,7 +123,7 @@ figures of the table above are from the earlier run named there (see the note on
 |---|---|
 | `make crossings` | every block's shortest bench at four crossing cases (ss at 1.08 V and 0 C with typical passives, ff at 1.08 V and 70 C, and MOS against passives at both skews); 60 of 60 entries met, table in `doc/crossings.rst` |
 | `make first-stage-mismatch` | the opamp's first stage over 200 mismatch samples at ss_1p08V_0C; no sample bistable, table in `doc/first_stage_mismatch.rst` |
-| `make overload` | the whole converter at ff_1p32V_70C, 1.2 of full scale for 32 cycles and then 0.3; the bits track again 10 cycles after the step, but a Miller plate reached -357 mV against the -300 mV line (run on 425e605 with the present core), record in `doc/overload.rst` |
+| `make overload` | the whole converter at ff_1p32V_70C, 1.2 of full scale for 32 cycles and then 0.3; the lowest Miller plate reaches -164 mV, the lowest first-stage output -182 mV and the lowest summing node -198 mV against the -300 mV line, and the bits track again 10 cycles after the step (run on d5abad3, the redrawn core), record in `doc/overload.rst` |
 | `make sine-run` | the whole converter on a sine for 2048 cycles at typical against the model; only its 64-cycle proof has run, record in `doc/sine_run.rst` |
 | `make demo` on a fresh clone with an empty HOME | ran through on 449ce21 in about 20 minutes: sinc2 mean 0.2998, error 0.0195 %FS, model gap 0.0244 %FS |
 | `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; both met (common modes within 1.43 mV of cycle 20, settled summing nodes at or above -1.64 mV, sinc2 mean within 0.142 %FS), record in `doc/long_run.rst` |
@@ -138,6 +144,7 @@ OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) and the IHP S
 | `make test` | the pytest cases alone |
 | `make netlists` | xschem netlists of the leaf cells and the synthesized sequencer |
 | `make layout` | draws opamp_core in Magic (`build/layout/opamp_core.gds`); `make layout-png` renders its picture |
+| `make antenna` | the kit's antenna deck in KLayout on every drawn block, failing on any item; `make check` runs it |
 | `python3 -m model.loop` | the ideal loop: coefficients, state swings and the quantization floor |
 | `make logic-bench` | the sequencer's self-checking Icarus testbench around the model, on the RTL and the gate netlist |
 | `bash flow/run_flow.sh build/flow` | the sequencer through the kit's stock OpenROAD flow, slow and fast corners with a 5 % derate |
