@@ -79,6 +79,14 @@ rcbp cbp xop.ctlb 1e15
 ecbn outbn cbn half vbp2 1
 rcbn cbn xop.ctlb 1e15
 
+* DC paths from each Miller plate to its first-stage output, reached by the drawn core's net
+* names. The off pair's plates float behind their open nulling devices, and without a path
+* Newton found no operating point for the other pair at ss_1p08V_0C.
+rzap xop.xamp_zap xop.xamp_o1p 1e13
+rzbp xop.xamp_zbp xop.xamp_o1p 1e13
+rzan xop.xamp_zan xop.xamp_o1n 1e13
+rzbn xop.xamp_zbn xop.xamp_o1n 1e13
+
 .control
 * pair A: the logic high level from a first operating point
 op
