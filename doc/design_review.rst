@@ -222,7 +222,7 @@ of a later reading of the plan.
      - power_down started with PD already high; entered from conversion the current is about 50 nA.
      - medium
      - The bench enters power-down from phase 1 and from phase 2 and takes the worse. The margin is
-       not regained: 41.6 nA of 49.96 nA is drain leakage of the off output drivers inside
+       not regained: 48.26 nA on the redrawn core, most of it drain leakage of the off output drivers inside
        opamp_core (see the note on the power-down current).
      - ``pd_current``, ``pd_entries``; ``pd_current_margin`` (40 nA) is pending.
    * - V5
@@ -284,15 +284,17 @@ of a later reading of the plan.
    * - V13
      - The sign-off used 363 CPU-minutes and .ci/run 59 to 71 minutes on 8 cores.
      - high
-     - The model agreement comes from the dc_sweep run, which removes four long decks, and the long
-       decks take 0.2 ns clock points and a 1 us maximum step. ``make cpu`` sums the CPU of every
-       simulation from the runs' logs. The sum is still above 180 (see the simulation-cost note).
+     - The model agreement comes from the dc_sweep run, the long decks take 0.2 ns clock points and
+       a 1 us maximum step, the wake-up runs one short and one long deck, the model's block decks
+       drop the idle logic, and its sweep refines a 2 dB grid. ``make cpu`` sums the CPU of every
+       simulation from the runs' logs. On a clean clone of 5481857 the sum was 217.9 CPU-minutes
+       and .ci/run took 38.7 minutes, both still above the budget (see the simulation-cost note).
      - ``make cpu`` in ``.ci/run``; ``cpu_budget`` is pending.
    * - V14
      - The model was held against the transistors only on a DC mean.
      - medium
-     - ``make sine-run`` runs the whole circuit on a sine for 2048 cycles and the model on the same
-       input and estimator, and fits the charge equations of both integrators. Only its 64-cycle
-       proof has run, whose fitted leaks (1.49e-3 and 5.56e-3 a cycle) moved the model's SNDR by
-       0.03 dB.
+     - ``make sine-run`` ran the whole circuit on a -4.5 dBFS sine for 2048 cycles at typical
+       (0270d3f, before the core's redraw) and the model on the same input and estimator: 74.15 dB
+       against 69.78 dB over 10 seeds, 3.24 spreads apart. The fitted leaks and previous-bit terms
+       move the model by +0.27 dB. The transient carries no device noise while the model does.
      - ``doc/sine_run.rst``; ``sine_run`` is pending.

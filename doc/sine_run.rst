@@ -16,7 +16,7 @@ with y = +-1 the bit of the cycle and x the differential input held at its start
 
 You start the full run with ``make sine-run`` (2048 cycles unless ``SINE_CYCLES`` says otherwise), which rewrites this page (``SINE_DOC`` names another). A short count such as ``SINE_CYCLES=64`` proves the bench, the fit and the model runs in minutes, but resolves no noise in the band, so its page holds the fit alone and the target ends with an error.
 
-This run took 4.5 s of CPU for each simulated cycle, so 2048 cycles take about 2.5 hours of one core.
+This run took 5.0 s of CPU for each simulated cycle, so 2048 cycles take about 2.9 hours of one core.
 
 Results
 -------
@@ -27,23 +27,21 @@ Results
    * - Figure
      - Value
    * - Conversion cycles after ready
-     - 68
+     - 2048
    * - SNDR, transistors
-     - not measured
+     - 74.15 dB
    * - SNDR, model, mean of 10 seeds
-     - not measured
+     - 69.78 dB
    * - SNDR, model, lowest to highest seed
-     - not measured
+     - 67.55 to 72.13 dB
    * - SNDR, model, standard deviation over the seeds
-     - not measured
+     - 1.35 dB
    * - Transistors less model mean
-     - not measured
+     - +4.37 dB
    * - The same, in standard deviations of the model (at most 2)
-     - not measured
+     - 3.24
    * - SNDR, model with the fitted terms, mean of the seeds
-     - not measured
-   * - SNDR
-     - not computed: 68 samples span only 1.1 dimensions up to 250 Hz; the record is too short
+     - 68.67 dB
 
 Charge equations
 ----------------
@@ -55,10 +53,10 @@ Charge equations
      - Fitted on the transistors
      - Model
    * - Leak per cycle, integrator 1
-     - 1.495e-03
+     - 1.500e-03
      - 1.006e-03
    * - Leak per cycle, integrator 2
-     - 5.560e-03
+     - 5.342e-03
      - 2.010e-03
    * - Input coefficient b1
      - 0.4983
@@ -67,31 +65,31 @@ Charge equations
      - -249.19 mV
      - -250.00 mV
    * - Previous-bit term e1
-     - 33.9 uV
+     - 36.4 uV
      - 0
    * - Offset d1
-     - 28.8 uV
+     - 42.3 uV
      - 0
    * - Coefficient of v1 in v2, b2
      - 0.4981
      - 0.5 times the gain factor
    * - DAC step c2
-     - -124.18 mV
+     - -124.21 mV
      - -125.00 mV
    * - Previous-bit term e2
-     - 64.9 uV
+     - 72.0 uV
      - 0
    * - Offset d2
-     - -208.4 uV
+     - -221.6 uV
      - 0
    * - Residual of the fit, integrator 1 / 2
-     - 17.8 / 26.4 uV
+     - 19.2 / 34.8 uV
      - 
    * - Decisions that follow the sign of v2
      - 100.00 %
      - 100 %
 
-The model's figures come from gains of 53.90 and 53.90 dB and settling residuals of 4.20e-25 and 4.12e-41. With the fitted terms carried into the model (extra leaks 4.89e-04 and 3.56e-03, previous-bit terms 34.0 and 65.3 uV), its SNDR on long records moves from 68.32 to 68.29 dB (-0.03 dB).
+The model's figures come from gains of 53.90 and 53.90 dB and settling residuals of 2.96e-25 and 3.51e-40. With the fitted terms carried into the model (extra leaks 4.94e-04 and 3.34e-03, previous-bit terms 36.5 and 72.4 uV), its SNDR on long records moves from 68.10 to 68.37 dB (+0.27 dB).
 
 Run
 ---
@@ -99,14 +97,14 @@ Run
 .. list-table::
 
    * - CPU time of ngspice
-     - 321 s
+     - 10328 s
    * - Finished
-     - 2026-12-23 09:39 UTC
+     - 2026-12-23 19:33 UTC
    * - Revision
-     - 586324fa894e
+     - 0270d3f5a0e6
    * - Circuit
      - opamp_core extracted, rest schematic
    * - Run folder
-     - ``build/signoff/h_model_sine_proof``
+     - ``build/signoff/h_model_sine``
 
-The page was written by ``make sine-run SINE_CYCLES=64``.
+The page was written by ``make sine-run SINE_CYCLES=2048``.
