@@ -216,6 +216,12 @@ def measure(folder):
         figures["carried_change_db"] = figures["long_sndr_carried_db"] - figures["long_sndr_model_db"]
         model = record_sndr(plain, count)
         with_terms = record_sndr(carried, count)
+
+        # the transient carries no device noise, so the model also converts without it
+        quiet = dict(parameters, NOISE_1=0.0, NOISE_2=0.0)
+        noiseless = record_sndr(compile_seeds(quiet, folder, "noiseless", RECORD_SEEDS[:1]), count)
+        noiseless_terms = record_sndr(compile_seeds(dict(quiet, **terms), folder, "noiseless_carried",
+                                                    RECORD_SEEDS[:1]), count)
     except RuntimeError as error:
         sys.exit(f"sine_run: {error}")
 
@@ -237,6 +243,10 @@ def measure(folder):
             "gap_db": transistor - float(np.mean(model)),
             "gap_in_spreads": abs(transistor - float(np.mean(model))) / spread,
         })
+    if transistor is not None and noiseless is not None:
+        figures["sndr_noiseless_db"] = float(noiseless[0])
+        figures["sndr_noiseless_carried_db"] = float(noiseless_terms[0])
+        figures["gap_noiseless_db"] = transistor - float(noiseless[0])
 
     cpu = cpu_seconds(folder)
     if cpu is not None:
@@ -299,6 +309,11 @@ def report(path, command, out):
         f"{len(RECORD_SEEDS)} noise seeds. Both records go through one estimator, and the spread of the "
         "model's seeds is the resolution of the comparison.",
         "",
+        "The transient of the transistors carries no device noise, while the model's records carry the "
+        "kT/C and opamp noise of the block benches. The model therefore also converts the same sine once "
+        "with its noise set to zero, which compares the two on the deterministic part alone (quantization, "
+        "leaks, settling and the fitted terms).",
+        "",
         "A windowed FFT leaves too few bins in 250 Hz at this length, so the estimator projects each record "
         "on the discrete prolate spheroidal sequences of the band (all but the top eight of its 2NW), "
         "fits DC and the tone by least squares within that projection, and takes the rest as noise. On "
@@ -346,6 +361,12 @@ def report(path, command, out):
          value("gap_in_spreads", lambda v: f"{v:.2f}")),
         ("SNDR, model with the fitted terms, mean of the seeds",
          value("sndr_carried_mean_db", lambda v: f"{v:.2f} dB")),
+        ("SNDR, model without device noise",
+         value("sndr_noiseless_db", lambda v: f"{v:.2f} dB")),
+        ("SNDR, model without device noise, with the fitted terms",
+         value("sndr_noiseless_carried_db", lambda v: f"{v:.2f} dB")),
+        ("Transistors less the model without device noise",
+         value("gap_noiseless_db", lambda v: f"{v:+.2f} dB")),
     ]
     if "sndr_note" in figures:
         rows.append(("SNDR", f"not computed: {figures['sndr_note']}"))
