@@ -7,6 +7,7 @@ set diode_w 1.2;    set cross_w 1.06; set load_l 4.0
 set gate_w 0.3;     set gate_l 0.13
 set hold_w 0.15;    set hold_l 0.13
 set driver_w 2.6;   set driver_l 4.0
+set footer_w 2.0;   set footer_l 0.13
 set out_load_w 0.5; set out_load_l 0.5; set out_load_units 5
 set null_w 0.15;    set null_l 16.0; set plate_dummy_l 8.0
 set miller_units {a 6 b 4}
@@ -120,12 +121,17 @@ foreach pair {a b} {
     mos XMH${upper}2 nmos $hold_w $hold_l g${pair}n en${pair}_b vss
 }
 
+# Each pair's footer is drawn as two halves, one either side of the centre, so the row stays mirrored
 tap vss
 mos XMDD0 nmos $driver_w $driver_l vss vss vss
-mos XMDA1 nmos $driver_w $driver_l outap gap vss
-mos XMDB1 nmos $driver_w $driver_l outbp gbp vss
-mos XMDB2 nmos $driver_w $driver_l vss gbn outbn
-mos XMDA2 nmos $driver_w $driver_l vss gan outan
+mos XMDA1 nmos $driver_w $driver_l outap gap sa
+mos XMDB1 nmos $driver_w $driver_l outbp gbp sb
+mos XMFAa nmos [expr {$footer_w / 2}] $footer_l sa ena vss
+mos XMFBa nmos [expr {$footer_w / 2}] $footer_l sb enb vss
+mos XMFBb nmos [expr {$footer_w / 2}] $footer_l vss enb sb
+mos XMFAb nmos [expr {$footer_w / 2}] $footer_l vss ena sa
+mos XMDB2 nmos $driver_w $driver_l sb gbn outbn
+mos XMDA2 nmos $driver_w $driver_l sa gan outan
 mos XMDD1 nmos $driver_w $driver_l vss vss vss
 tap vss
 endrow nmos

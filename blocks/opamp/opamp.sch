@@ -91,13 +91,13 @@ T {matched to MHA1} 1210 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 420 0 0 {name=MDA1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 390 0 1 {name=l45 lab=outap}
 C {lab_pin.sym} 1640 420 0 0 {name=l46 lab=gap}
-C {lab_pin.sym} 1680 450 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1680 450 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 1680 420 0 1 {name=l48 lab=vss}
 T {mirrors the 1.2/4 um diode load at 2.6/4 um, same L} 1730 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 580 0 0 {name=MDA2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l49 lab=outan}
 C {lab_pin.sym} 80 580 0 0 {name=l50 lab=gan}
-C {lab_pin.sym} 120 610 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 120 610 0 1 {name=l51 lab=sa}
 C {lab_pin.sym} 120 580 0 1 {name=l52 lab=vss}
 T {matched to MDA1} 170 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 580 0 0 {name=MLA1[4:0] l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -159,13 +159,13 @@ T {matched to MHB1} 1210 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 900 0 0 {name=MDB1 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 870 0 1 {name=l89 lab=outbp}
 C {lab_pin.sym} 1640 900 0 0 {name=l90 lab=gbp}
-C {lab_pin.sym} 1680 930 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1680 930 0 1 {name=l91 lab=sb}
 C {lab_pin.sym} 1680 900 0 1 {name=l92 lab=vss}
 T {same as pair A} 1730 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1060 0 0 {name=MDB2 l=4u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1030 0 1 {name=l93 lab=outbn}
 C {lab_pin.sym} 80 1060 0 0 {name=l94 lab=gbn}
-C {lab_pin.sym} 120 1090 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 120 1090 0 1 {name=l95 lab=sb}
 C {lab_pin.sym} 120 1060 0 1 {name=l96 lab=vss}
 T {matched to MDB1} 170 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1060 0 0 {name=MLB1[4:0] l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -221,3 +221,15 @@ C {lab_pin.sym} 1680 1510 0 1 {name=l137 lab=zbn}
 C {lab_pin.sym} 1640 1540 0 0 {name=l138 lab=enb_b}
 C {lab_pin.sym} 1680 1570 0 1 {name=l139 lab=zbn}
 C {lab_pin.sym} 1680 1540 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 420 0 0 {name=MFA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 390 0 1 {name=l141 lab=sa}
+C {lab_pin.sym} 2160 420 0 0 {name=l142 lab=ena}
+C {lab_pin.sym} 2200 450 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 2200 420 0 1 {name=l144 lab=vss}
+T {footer of pair A, open in power-down. Under 1 mV at the 2.4 uA driver peak, and minimum L because it leaks less than a long one} 2250 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 900 0 0 {name=MFB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 870 0 1 {name=l145 lab=sb}
+C {lab_pin.sym} 2160 900 0 0 {name=l146 lab=enb}
+C {lab_pin.sym} 2200 930 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2200 900 0 1 {name=l148 lab=vss}
+T {same as pair A} 2250 940 0 0 0.2 0.2 {}
