@@ -121,7 +121,7 @@ foreach pair {a b} {
     mos XMH${upper}2 nmos $hold_w $hold_l g${pair}n en${pair}_b vss
 }
 
-# Each pair's footer is drawn as two halves, one either side of the centre, so the row stays mirrored
+# Footer halves either side of the centre keep the driver row mirrored
 tap vss
 mos XMDD0 nmos $driver_w $driver_l vss vss vss
 mos XMDA1 nmos $driver_w $driver_l outap gap sa
