@@ -13,3 +13,8 @@ ecbp cbp outbp vbp2 half 1
 rcbp cbp xop.ctlb {ctl_b}
 ecbn cbn outbn vbp2 half 1
 rcbn cbn xop.ctlb {ctl_b}
+
+* 10 GOhm from each footer source to VSS, reached by the drawn core's net names. The off pair's
+* source node has nothing but leakage to hold it, and at ss_1p08V_0C Newton found no operating point.
+rsa xop.xamp_sa 0 10g
+rsb xop.xamp_sb 0 10g
