@@ -1,5 +1,31 @@
 # Power-down current comes from the output drivers
 
+## Currents at ff_1p32V_70C with the footers
+
+Since each output pair's drivers stand on an NMOS footer that is off in power-down (see the note on
+the footers), the bench reads 13.71 nA on VDDA (phase 2 entry, 13.26 nA from phase 1) against the
+project's 40 nA (`signoff sim signoff/modulator.toml power_down --corner ff_1p32V_70C` on 27a6325,
+extracted core). Each figure below is the average over 250 to 312.5 us after the phase 1 entry, from
+a scratch copy of that run's deck in which the modulator has a zero-volt source in each block's
+supply pins. The core is extracted from its layout, and every other block is simulated from its
+schematic.
+
+| Supply and block | Current (nA) |
+|---|---|
+| VDDA, opamp_core | 7.45 |
+| VDDA, bias | 2.85 |
+| VDDA, comparator | 2.45 |
+| VDDA, integrator 2 | 0.52 |
+| VDDA, total | 13.27 |
+| VDDD, phase generator | 88.85 |
+| VDDD, sequencer | 55.08 |
+| VDDD, comparator | 8.90 |
+| VDDD, total (logic leakage, reported) | 152.84 |
+
+Integrator 1 has no supply pin. The sections below record the state before the footers.
+
+## Before the footers
+
 In power-down the bias block turns every mirror off (vbp1 to VDDA, the mirror legs open) and pulls
 vbp2 to VSS. The CMFB switches then take both control nodes to VSS, the loads are fully on, and all
 four outputs rest at VDDA as in an off phase, with the driver gates held at VSS. Every driver (a
