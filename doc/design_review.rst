@@ -219,12 +219,15 @@ of a later reading of the plan.
        30 samples at typical the offset is -0.26 mV with 3 sigma of 6.19 mV.
      - ``offset``, ``loop_gain`` and ``cm_loop``; ``tests/test_compose.py``.
    * - V4
-     - power_down started with PD already high; entered from conversion the current is about 50 nA.
+     - power_down started with PD already high; entered from conversion the current was about
+       50 nA, most of it drain leakage of the four off output drivers of opamp_core.
      - medium
-     - The bench enters power-down from phase 1 and from phase 2 and takes the worse. The margin is
-       not regained: 48.26 nA on the redrawn core, most of it drain leakage of the off output drivers inside
-       opamp_core (see the note on the power-down current).
-     - ``pd_current``, ``pd_entries``; ``pd_current_margin`` (40 nA) is pending.
+     - The bench enters power-down from phase 1 and from phase 2 and takes the worse. Each output
+       pair's drivers now stand on an NMOS footer (2 um by 0.13 um) gated by the pair's enable,
+       so in power-down the drivers' common source rises until they leak no more than the footer:
+       13.71 nA on VDDA at ff_1p32V_70C against the project's 40 nA (extracted core). The notes on
+       the footers and on the power-down current give each block's share, the logic's included.
+     - ``pd_current``, ``pd_entries`` and ``pd_current_margin`` (40 nA).
    * - V5
      - Floating Miller plates fall below VSS when their switch opens, -0.36 V in overload.
      - medium
