@@ -233,9 +233,9 @@ of a later reading of the plan.
      - medium
      - Each Miller plate carries a half-size dummy capacitor switched by the pair's off enable, so
        the plate's charge is shared when its nulling device opens. In overload at ff_1p32V_70C the
-       lowest plate is -164 mV, the lowest first-stage output -182 mV and the lowest summing node
-       -198 mV, and the bits track again 10 cycles after the step (extracted core, ``make
-       overload`` on d5abad3). settling prints ``v_sum_inphase_min_mv``.
+       lowest plate is -164 mV, the lowest first-stage output -180 mV and the lowest summing node
+       -191 mV, and the bits track again 10 cycles after the step (extracted core, ``make
+       overload`` on 0ab1b72). settling prints ``v_sum_inphase_min_mv``.
      - ``make overload`` (``doc/overload.rst``), outside CI; ``summing_floor`` and
        ``summing_floor_conversion`` in the sign-off.
    * - V6

@@ -18,11 +18,11 @@ Results
    * - Figure
      - ff_1p32V_70C
    * - Lowest floating Miller plate
-     - -164 mV (``xdut.xop.xamp_zbp``, cycle 27.0 after ready)
+     - -164 mV (``xdut.xop.xamp_zbp``, cycle 28.0 after ready)
    * - Lowest first-stage output
-     - -182 mV (``xdut.xop.xamp_o1p``, cycle 31.0 after ready)
+     - -180 mV (``xdut.xop.xamp_o1p``, cycle 31.0 after ready)
    * - Lowest summing node
-     - -198 mV (``xdut.sumn``, cycle 31.5 after ready)
+     - -191 mV (``xdut.sumn``, cycle 19.5 after ready)
    * - Lowest output of either pair (reported)
      - -165 mV (``xdut.outbn``, cycle 34.0 after ready)
    * - Met (every judged level at or above -300 mV)
@@ -34,11 +34,11 @@ Results
    * - Sinc2 mean from there to the end of the run
      - 0.2894 of full scale
    * - CPU time of ngspice
-     - 516 s
+     - 421 s
    * - Finished
-     - 2026-12-23 18:01 UTC
+     - 2026-12-23 22:51 UTC
    * - Revision
-     - d5abad3b55b6
+     - 0ab1b7265fbe
    * - Circuit
      - opamp_core extracted, rest schematic
 
