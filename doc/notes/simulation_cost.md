@@ -103,6 +103,22 @@ trtol 2 was tried once more on the full dc_sweep deck at 0.3 of full scale: at t
 the same figures in 855 against about 1080 CPU-seconds, but at ss_1p08V_0C it stopped at 7.34 ms
 with 'timestep too small' at a p+ antenna diode of the core, so trtol stays 1.
 
+With the footers in the core (27a6325), full dc_sweep decks at 0.3 of full scale ran at trtol 1 and
+trtol 2 side by side, nine ngspice processes on the eight cores, so the CPU figures compare within
+this round only:
+
+| Corner | CPU, trtol 1 | CPU, trtol 2 | Points, trtol 1 | Points, trtol 2 | error_pct, trtol 1 | error_pct, trtol 2 |
+|---|---|---|---|---|---|---|
+| ss_1p08V_0C | 1105 s | 885 s | 115,244 | 89,575 | 0.1392 | 0.9229 |
+| ss_1p08V_70C | 1014 s | 836 s | 112,982 | 91,003 | 0.0317 | 0.0317 |
+| ff_1p32V_70C | 951 s | 771 s | 111,402 | 90,511 | 0.1294 | 0.1294 |
+
+All three trtol 2 decks ran through, and at the two 70 C corners their 256 bits equal those of
+trtol 1. At ss_1p08V_0C one decision on 0.15 mV of v2 hung for one cycle at trtol 1 and for three
+at trtol 2, which put the model gap at 0.89 %FS against the 0.5 %FS of model_agreement (see the note
+on the decision that hangs in the long decks). The 18 to 20 % that trtol 2 saves therefore stays out
+of the sign-off.
+
 The CPU time of a run also follows the load of the machine. The tt deck at 0.3 of full scale took
 960 CPU-seconds in the clean-clone sign-off of 449ce21 and 1169 in a scratch run beside seven other
 simulations, with the design changed only by the antenna diodes and the order of the netlist.
