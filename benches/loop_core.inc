@@ -14,7 +14,8 @@ rcbp cbp xop.ctlb {ctl_b}
 ecbn cbn outbn vbp2 half 1
 rcbn cbn xop.ctlb {ctl_b}
 
-* 10 GOhm from each footer source to VSS, reached by the drawn core's net names. The off pair's
-* source node has nothing but leakage to hold it, and at ss_1p08V_0C Newton found no operating point.
-rsa xop.xamp_sa 0 10g
-rsb xop.xamp_sb 0 10g
+* 1 GOhm from each footer source to VSS, reached by the drawn core's net names. The off pair's
+* source node has nothing but leakage to hold it: with nothing there, Newton found no operating
+* point at ss_1p08V_0C, and with 10 GOhm none for the planted uncrossed-load core at that corner.
+rsa xop.xamp_sa 0 1g
+rsb xop.xamp_sb 0 1g

@@ -87,9 +87,9 @@ rzbp xop.xamp_zbp xop.xamp_o1p 1e13
 rzan xop.xamp_zan xop.xamp_o1n 1e13
 rzbn xop.xamp_zbn xop.xamp_o1n 1e13
 
-* 10 GOhm from each footer source to VSS, as in the loop benches
-rsa xop.xamp_sa 0 10g
-rsb xop.xamp_sb 0 10g
+* 1 GOhm from each footer source to VSS, as in the loop benches
+rsa xop.xamp_sa 0 1g
+rsb xop.xamp_sb 0 1g
 
 .control
 * pair A: the logic high level from a first operating point
