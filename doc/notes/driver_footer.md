@@ -45,10 +45,16 @@ at ff_1p32V_70C.
 
 In DC the off pair's source node is held by leakage alone. At ss_1p08V_0C that left the modulator's
 loop testbench without an operating point for phase 2 (pair A off) even from a settled start. The
-loop, offset and model noise testbenches therefore give each source node 10 GOhm to VSS by its net
-name, as they already do for the control nodes and the Miller plates. Pair B's phase margin at that
-corner is 83.01 deg with 1 or 10 GOhm alike, and 10 GOhm draws at most 15 pA, against about
-0.7 nA of leakage through one off pair at ff_1p32V_70C.
+loop, offset and model noise testbenches therefore give each source node a resistor to VSS by its
+net name, as they already do for the control nodes and the Miller plates. Pair B's phase margin at
+that corner is 83.01 deg with 1 or 10 GOhm alike. The first choice, 10 GOhm, still left the planted
+uncrossed-load core without an operating point for pair B in the model's noise deck at
+ss_1p08V_0C, even from a settled start, so the fault's run gave no peak SNDR there and the
+sign-off of a clean clone of a384ab1 failed its faults check. With 1 GOhm that run converges and
+gives 65.53 dB (below the 66 dB row, so the fault is caught there too), while the intact circuit
+keeps 68.21 dB and the loop benches the margins below. 1 GOhm draws at most 150 pA through the
+off pair's footer node, against about 0.7 nA of leakage through one off pair at ff_1p32V_70C, and
+nothing while the pair is on, when the footer holds the node within a millivolt.
 
 ## Results
 
