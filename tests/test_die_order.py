@@ -24,7 +24,8 @@ BUILT = ["build/blocks/opamp_core.spice", "build/blocks/bias.spice", "build/bloc
 
 # Decks as (path, parameters); the whole circuit comes first
 WHOLE = ("benches/tb_tran_dc_sweep.sp", {"vin_fs": 0.3})
-BLOCK_DECKS = [("benches/model/tb_noise.sp", {}), ("benches/model/tb_tran_settling.sp", {}),
+BLOCK_DECKS = [("benches/model/tb_noise.sp", {"pair_b": 0}), ("benches/model/tb_noise.sp", {"pair_b": 1}),
+               ("benches/model/tb_tran_settling.sp", {}),
                ("benches/model/tb_tran_comparator_offset.sp", {"span": 0.05})]
 
 # Input pairs, by their path inside the modulator
@@ -92,7 +93,8 @@ def whole(sample):
 
 @pytest.mark.parametrize("deck, params", BLOCK_DECKS)
 def test_block_deck_draws_the_die_of_the_whole_circuit(sample, whole, deck, params):
-    draws = expanded_draws(sample, deck, params, os.path.basename(deck).removesuffix(".sp"))
+    draws = expanded_draws(sample, deck, params, "_".join([os.path.basename(deck).removesuffix(".sp")]
+                                                          + [f"{k}{v}" for k, v in params.items()]))
     pairs = COMPARATOR_PAIR + (OPAMP_PAIR if "comparator" not in deck else [])
     for device in pairs:
         print(f"{deck}: {device} delvto {draws[device][2] * 1e3:+.3f} mV")

@@ -60,11 +60,16 @@ def printed(output, name):
 
 
 def gain_and_noise():
-    """DC gain of each pair with its load, and the thermal and flicker terms of its summing nodes."""
-    folder, output = run("benches/model/tb_noise.sp", "noise", settle_on_fallback=True)
-    figures = {"gain_a_db": printed(output, "gain_a_db"), "gain_b_db": printed(output, "gain_b_db")}
-    for pair in "ab":
-        data = read_wrdata(os.path.join(folder, f"noise_{pair}.txt"), ["frequency", "onoise_spectrum"])
+    """DC gain of each pair with its load, and the thermal and flicker terms of its summing nodes.
+
+    Each pair runs in a deck of its own, with the phase levels under which it is on.
+    """
+    figures = {}
+    for pair, pair_b in (("a", 0), ("b", 1)):
+        folder, output = run("benches/model/tb_noise.sp", f"noise_{pair}", {"pair_b": pair_b},
+                             settle_on_fallback=True)
+        figures[f"gain_{pair}_db"] = printed(output, "gain_db")
+        data = read_wrdata(os.path.join(folder, "noise.txt"), ["frequency", "onoise_spectrum"])
         thermal, flicker = summing_node_noise(data["frequency"], data["onoise_spectrum"])
         figures[f"thermal_{pair}"] = thermal
         figures[f"flicker_{pair}"] = flicker

@@ -1,5 +1,7 @@
-Open-loop gain and summing-node noise of each output pair with its integrator
+Open-loop gain and summing-node noise of one output pair with its integrator
 * The loop is closed through the integrator; vtp and vtn only mark the opamp inputs.
+* pair_b = 0 holds the phase 1 levels (pair A on), pair_b = 1 the phase 2 levels (pair B on). Each
+* pair runs in its own deck, so that each finds its own operating point from the start.
 
 * Lower gmin than the default 1e-12 S, as in the DC benches: with it, Newton failed on some
 * mismatch samples and the operating point came from the transient fallback.
@@ -32,18 +34,18 @@ xbias ibias en en vbp1 vbp2 vrst vdda 0 bias
 vclk clk_src 0 0
 .include $ROOT/benches/model/bench_cells.inc
 
-* phase levels: pair A on (phase 1), changed by alter for pair B
-vp1 p1 0 {vddd}
-vena ena 0 {vddd}
-vena_b ena_b 0 0
-vmza mza 0 {vddd}
-vp1y p1y 0 {vddd}
+* phase levels of the pair that is on
+vp1 p1 0 {vddd * (1 - pair_b)}
+vena ena 0 {vddd * (1 - pair_b)}
+vena_b ena_b 0 {vddd * pair_b}
+vmza mza 0 {vddd * (1 - pair_b)}
+vp1y p1y 0 {vddd * (1 - pair_b)}
 vp1yb p1yb 0 0
-vp2 p2 0 0
-venb enb 0 0
-venb_b enb_b 0 {vddd}
-vmzb mzb 0 0
-vp2y p2y 0 0
+vp2 p2 0 {vddd * pair_b}
+venb enb 0 {vddd * pair_b}
+venb_b enb_b 0 {vddd * (1 - pair_b)}
+vmzb mzb 0 {vddd * pair_b}
+vp2y p2y 0 {vddd * pair_b}
 vp2yb p2yb 0 0
 veq eq 0 0
 vstrobe strobe 0 0
@@ -56,28 +58,28 @@ vtn vinn sumn dc 0 ac -0.5
 * because the input pair's gate current would lift the summing nodes through any resistor slow
 * enough, and 1 GOhm from the outputs to each CMFB control node, which has no port and is
 * reached by net name. All are over 1000 times slower than the loop. The level shifts follow
-* the bias nodes, so that the first operating point already has them; pair B's paths stay open
-* (1e15 Ohm) until its phase.
+* the bias nodes, so that the operating point already has them; the off pair's paths stay open
+* (1e15 Ohm).
 elap outap fap half 0 1
 lfap fap gap 1k
-rfap gap sumn 1meg
+rfap gap sumn {1e15 - pair_b * (1e15 - 1e6)}
 elan outan fan half 0 1
 lfan fan gan 1k
-rfan gan sump 1meg
+rfan gan sump {1e15 - pair_b * (1e15 - 1e6)}
 elbp outbp fbp half 0 1
 lfbp fbp gbp 1k
-rfbp gbp sumn 1e15
+rfbp gbp sumn {1e6 + pair_b * (1e15 - 1e6)}
 elbn outbn fbn half 0 1
 lfbn fbn gbn 1k
-rfbn gbn sump 1e15
+rfbn gbn sump {1e6 + pair_b * (1e15 - 1e6)}
 ecap outap cap half vbp2 1
-rcap cap xop.ctla 1g
+rcap cap xop.ctla {1e15 - pair_b * (1e15 - 1e9)}
 ecan outan can half vbp2 1
-rcan can xop.ctla 1g
+rcan can xop.ctla {1e15 - pair_b * (1e15 - 1e9)}
 ecbp outbp cbp half vbp2 1
-rcbp cbp xop.ctlb 1e15
+rcbp cbp xop.ctlb {1e9 + pair_b * (1e15 - 1e9)}
 ecbn outbn cbn half vbp2 1
-rcbn cbn xop.ctlb 1e15
+rcbn cbn xop.ctlb {1e9 + pair_b * (1e15 - 1e9)}
 
 * DC paths from each Miller plate to its first-stage output, reached by the drawn core's net
 * names. The off pair's plates float behind their open nulling devices, and without a path
@@ -88,14 +90,12 @@ rzan xop.xamp_zan xop.xamp_o1n 1e13
 rzbn xop.xamp_zbn xop.xamp_o1n 1e13
 
 * 1 GOhm from each footer source to VSS, as in the loop benches
+.csparam pair_b={pair_b}
 rsa xop.xamp_sa 0 1g
 rsb xop.xamp_sb 0 1g
 
 .control
-* pair A: the logic high level from a first operating point
 op
-let high = v(vddd)
-set high = "$&high"
 
 * Open the bench's DC paths above a fraction of a hertz. An inductor is a short at DC, so the
 * operating point stays, while 1 MOhm on the outputs would load the gain at 1 Hz.
@@ -104,42 +104,16 @@ alter lfan = 1e12
 alter lfbp = 1e12
 alter lfbn = 1e12
 
-* pair A: gain at 1 Hz, then the noise of the summing nodes in phase 1
+* gain at 1 Hz from the outputs of the pair that is on, then the noise of the summing nodes
 ac lin 1 1 1
-let gain = mag((v(outap) - v(outan)) / (v(vinp) - v(vinn)))
-let gain_a_db = db(gain)
-echo "gain_a_db = $&gain_a_db"
+let gain_a = mag((v(outap) - v(outan)) / (v(vinp) - v(vinn)))
+let gain_b = mag((v(outbp) - v(outbn)) / (v(vinp) - v(vinn)))
+let gain_db = db(gain_a * (1 - pair_b) + gain_b * pair_b)
+echo "gain_db = $&gain_db"
 noise v(sump, sumn) vtp dec 20 1 100meg
 setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise_a.txt onoise_spectrum
-
-* pair B: phase 2 levels
-alter vp1 dc = 0
-alter vena dc = 0
-alter vena_b dc = $high
-alter vmza dc = 0
-alter vp1y dc = 0
-alter vp2 dc = $high
-alter venb dc = $high
-alter venb_b dc = 0
-alter vmzb dc = $high
-alter vp2y dc = $high
-alter rfap 1e15
-alter rfan 1e15
-alter rcap 1e15
-alter rcan 1e15
-alter rfbp 1meg
-alter rfbn 1meg
-alter rcbp 1g
-alter rcbn 1g
-ac lin 1 1 1
-let gain = mag((v(outbp) - v(outbn)) / (v(vinp) - v(vinn)))
-let gain_b_db = db(gain)
-echo "gain_b_db = $&gain_b_db"
-noise v(sump, sumn) vtp dec 20 1 100meg
-setplot noise3
-wrdata noise_b.txt onoise_spectrum
+wrdata noise.txt onoise_spectrum
 .endc
 .end
