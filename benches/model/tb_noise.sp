@@ -62,24 +62,24 @@ vtn vinn sumn dc 0 ac -0.5
 * (1e15 Ohm).
 elap outap fap half 0 1
 lfap fap gap 1k
-rfap gap sumn {1e15 - pair_b * (1e15 - 1e6)}
+rfap gap sumn {1e6 + pair_b * (1e15 - 1e6)}
 elan outan fan half 0 1
 lfan fan gan 1k
-rfan gan sump {1e15 - pair_b * (1e15 - 1e6)}
+rfan gan sump {1e6 + pair_b * (1e15 - 1e6)}
 elbp outbp fbp half 0 1
 lfbp fbp gbp 1k
-rfbp gbp sumn {1e6 + pair_b * (1e15 - 1e6)}
+rfbp gbp sumn {1e15 - pair_b * (1e15 - 1e6)}
 elbn outbn fbn half 0 1
 lfbn fbn gbn 1k
-rfbn gbn sump {1e6 + pair_b * (1e15 - 1e6)}
+rfbn gbn sump {1e15 - pair_b * (1e15 - 1e6)}
 ecap outap cap half vbp2 1
-rcap cap xop.ctla {1e15 - pair_b * (1e15 - 1e9)}
+rcap cap xop.ctla {1e9 + pair_b * (1e15 - 1e9)}
 ecan outan can half vbp2 1
-rcan can xop.ctla {1e15 - pair_b * (1e15 - 1e9)}
+rcan can xop.ctla {1e9 + pair_b * (1e15 - 1e9)}
 ecbp outbp cbp half vbp2 1
-rcbp cbp xop.ctlb {1e9 + pair_b * (1e15 - 1e9)}
+rcbp cbp xop.ctlb {1e15 - pair_b * (1e15 - 1e9)}
 ecbn outbn cbn half vbp2 1
-rcbn cbn xop.ctlb {1e9 + pair_b * (1e15 - 1e9)}
+rcbn cbn xop.ctlb {1e15 - pair_b * (1e15 - 1e9)}
 
 * DC paths from each Miller plate to its first-stage output, reached by the drawn core's net
 * names. The off pair's plates float behind their open nulling devices, and without a path
