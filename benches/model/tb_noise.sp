@@ -89,6 +89,12 @@ rzbp xop.xamp_zbp xop.xamp_o1p 1e13
 rzan xop.xamp_zan xop.xamp_o1n 1e13
 rzbn xop.xamp_zbn xop.xamp_o1n 1e13
 
+* A first guess for the bias input. From the kit's junction guesses Newton's first step drove the
+* 50 nA source into an NMOS diode that was still off, lifted ibias through rib to tens of volts,
+* and the model returned NaN on a mismatch sample at typical (sample 4). The guess changes no
+* solution.
+.nodeset v(ibias)=0.5
+
 * 1 GOhm from each footer source to VSS, as in the loop benches
 .csparam pair_b={pair_b}
 rsa xop.xamp_sa 0 1g
