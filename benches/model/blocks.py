@@ -30,22 +30,41 @@ SETTLE_SECONDS = 0.03
 def run(deck, name, params=None, settle_on_fallback=False):
     """Run one deck in its own subfolder of the run folder; returns the folder and printed output.
 
-    With settle_on_fallback, a DC deck whose operating point needed the fallback runs again from
-    the end of a settling transient and must then converge on its own.
+    With settle_on_fallback, a DC deck whose operating point needed the fallback, or found none
+    at all, runs again from the end of a settling transient and must then converge on its own.
     """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     print(f"blocks: {name} ({deck})", flush=True)
     source = os.path.join(ROOT, deck)
-    output, fell_back = simulate(deck_from(source, folder, params), folder, allow_fallback=settle_on_fallback)
-    if fell_back:
-        print(f"blocks: {name} needed the transient fallback, so it starts again from a settled circuit",
+    try:
+        output, fell_back = simulate(deck_from(source, folder, params), folder, allow_fallback=settle_on_fallback)
+    except SystemExit as stop:
+        if not (settle_on_fallback and found_no_operating_point(os.path.join(folder, "ngspice.log"))):
+            raise
+        print(f"blocks: {name} found no operating point ({stop}), so it starts again from a settled circuit",
               flush=True)
+        fell_back = True
+    else:
+        if fell_back:
+            print(f"blocks: {name} needed the transient fallback, so it starts again from a settled circuit",
+                  flush=True)
+    if fell_back:
         os.replace(os.path.join(folder, "ngspice.log"), os.path.join(folder, "ngspice_fallback.log"))
         title, body = split_deck(source)
         includes = [settle(title, body, params or {}, folder, "", SETTLE_SECONDS)]
         output, _ = simulate(write_deck(os.path.join(folder, "run.sp"), title, body, params, includes), folder)
     return folder, output
+
+
+def found_no_operating_point(log_path):
+    """Whether an ngspice log says that an operating point could not be found."""
+    try:
+        with open(log_path) as handle:
+            log = handle.read().lower()
+    except OSError:
+        return False
+    return "operating point could not be simulated" in log or "operating point failed" in log
 
 
 def printed(output, name):

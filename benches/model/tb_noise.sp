@@ -89,11 +89,6 @@ rzbp xop.xamp_zbp xop.xamp_o1p 1e13
 rzan xop.xamp_zan xop.xamp_o1n 1e13
 rzbn xop.xamp_zbn xop.xamp_o1n 1e13
 
-* A first guess for the bias input, which the 50 nA source feeds into an NMOS diode. From the
-* kit's junction guesses alone, Newton reached NaN at ibias on mismatch sample 4 at typical, and
-* no operating point was found. A nodeset only sets where Newton starts.
-.nodeset v(ibias)=0.5
-
 * 1 GOhm from each footer source to VSS, as in the loop benches
 .csparam pair_b={pair_b}
 rsa xop.xamp_sa 0 1g
