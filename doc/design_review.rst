@@ -297,7 +297,11 @@ of a later reading of the plan.
      - The model was held against the transistors only on a DC mean.
      - medium
      - ``make sine-run`` ran the whole circuit on a -4.5 dBFS sine for 2048 cycles at typical
-       (0270d3f, before the core's redraw) and the model on the same input and estimator: 74.15 dB
-       against 69.78 dB over 10 seeds, 3.24 spreads apart. The fitted leaks and previous-bit terms
-       move the model by +0.27 dB. The transient carries no device noise while the model does.
+       (0ab1b72, extracted core with the footers) and the model on the same input, length and
+       estimator: 74.57 dB against 69.90 dB over 10 noise seeds, 2.67 spreads apart against 2, so
+       not met. The transient carries no device noise; the model without it gives 76.34 dB, and
+       73.56 dB with the leaks and previous-bit terms fitted on the transistors, which brackets the
+       transistors' 74.57 dB. Carried into the model, the fitted terms move its SNDR on 65536-cycle
+       records by -0.18 dB (68.51 to 68.33 dB), less than the spread of its seeds, so the model keeps
+       its own leaks.
      - ``doc/sine_run.rst``; ``sine_run`` is pending.
