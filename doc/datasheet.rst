@@ -285,16 +285,18 @@ it in its footer.
 What is not met yet
 -------------------
 
-Every row of the specification is met in the last sign-off run, whose last line is SIGNOFF PASS.
-The items that remain open stand in ``signoff/pending``, and ``make pending`` prints them. In plain
-words:
+Every row of the specification is met in the last sign-off run (clean clone of f917122), whose last
+lines are SIGNOFF PASS for the modulator and for the drawn core. The items that remain open stand in
+``signoff/pending``, and ``make pending`` prints them. In plain words:
 
 - Peak SNDR misses the 72 dB stretch row by about 4 dB, and running power misses the 1.5 uW
   stretch row. Stretch rows gate nothing. The in-band circuit noise that the model draws is about
-  50 to 56 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
+  50 to 57 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
   budget).
-- The 256-cycle whole-circuit deck takes longer than its CPU budget, and a whole sign-off run takes
-  longer than the CI target.
-- One offset sample reached its operating point only through the simulator's transient fallback,
-  and its cause is not found (see the note on the offset operating point). The offset row has no
-  limit and is reported as the run gave it.
+- The sign-off summed to 188.6 CPU-minutes against a budget of 180, a whole CI run took 31.1
+  minutes against 30 on 8 cores, and each 264-cycle whole-circuit deck takes 16 to 19 CPU-minutes
+  against 10.
+- On a 2048-cycle sine at typical the transistors reach 74.57 dB against the model's 69.90 dB mean
+  over 10 noise seeds, 2.67 seed spreads apart against 2 (``make sine-run``). The transient
+  carries no device noise; the model without it gives 76.34 dB, and 73.56 dB with the leaks and
+  previous-bit terms fitted on the transistors.

@@ -215,8 +215,10 @@ of a later reading of the plan.
        fallback (seeds 20 and 21).
      - medium
      - The bench runner fails any run that used the fallback. The DC benches set gmin to 1e-15 and,
-       where the fallback is still needed, start again from the end of a settling transient. Over
-       30 samples at typical the offset is -0.26 mV with 3 sigma of 6.19 mV.
+       where the fallback is still needed, or no operating point is found, start again from the end
+       of a settling transient. Over 30 samples at typical the offset spans -6.16 to +5.98 mV as
+       mean less and plus 3 sigma (clean-clone sign-off of f917122). The model's gain and noise
+       deck runs each pair in a deck of its own (see the note on its operating point).
      - ``offset``, ``loop_gain`` and ``cm_loop``; ``tests/test_compose.py``.
    * - V4
      - power_down started with PD already high; entered from conversion the current was about
@@ -253,8 +255,8 @@ of a later reading of the plan.
      - medium
      - o1p and o1n run as shielded twin tracks, and the Miller arrays of each pair lie side by side
        with the same neighbours. On the extracted netlist every non-supply net couples to the two
-       halves within 0.115 fF (first stage), 0.133 fF (plates of pair A) and 0.095 fF (plates of
-       pair B), against 0.2 fF.
+       halves within 0.114 fF (first stage), 0.133 fF (plates of pair A) and 0.103 fF (plates of
+       pair B), against 0.2 fF (f917122, with the footers).
      - The coupling rows of ``signoff/opamp_core.toml``; ``tests/test_coupling.py``.
    * - V8
      - The model's block decks did not draw the mismatch of the die of the whole circuit.
@@ -266,7 +268,8 @@ of a later reading of the plan.
      - The peak SNDR was the largest of single noisy records.
      - medium
      - The in-band noise of four seeds is averaged at each amplitude and the spread printed. The
-       first-stage load fault is still caught at three of four corners, by 0.12 dB at typical.
+       first-stage load fault is caught at three of four corners: 65.75 dB at typical, 65.53 dB at
+       ss_1p08V_0C and 64.83 dB at ss_1p08V_70C against 66 dB (f917122).
      - ``peak_sndr`` and the fault ``first_stage_load_uncrossed``.
    * - V10
      - The model settled each phase from the previous output instead of the zero it starts from.
@@ -290,8 +293,10 @@ of a later reading of the plan.
      - The model agreement comes from the dc_sweep run, the long decks take 0.2 ns clock points and
        a 1 us maximum step, the wake-up runs one short and one long deck, the model's block decks
        drop the idle logic, and its sweep refines a 2 dB grid. ``make cpu`` sums the CPU of every
-       simulation from the runs' logs. On a clean clone of 5481857 the sum was 217.9 CPU-minutes
-       and .ci/run took 38.7 minutes, both still above the budget (see the simulation-cost note).
+       simulation from the runs' logs. On a clean clone of f917122 the sum was 188.6 CPU-minutes
+       and .ci/run took 31.1 minutes, both still above the budget. trtol 2 saves 18 to 20 % of a
+       long deck but stays out, because at ss_1p08V_0C it let one decision hang for three cycles
+       (see the notes on the simulation cost and on the decision that hangs in the long decks).
      - ``make cpu`` in ``.ci/run``; ``cpu_budget`` is pending.
    * - V14
      - The model was held against the transistors only on a DC mean.

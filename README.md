@@ -47,9 +47,10 @@ the branch while its pair is off.
 ## Results
 
 The figures of this project come from the sign-off run that `.ci/run` made on a clean clone of
-revision 5481857 with an empty HOME (2026-12-23). Its last lines were SIGNOFF OPEN for the modulator,
-where only the project's 40 nA power-down margin row fails (48.26 nA at ff_1p32V_70C, listed in
-`signoff/pending`), and SIGNOFF PASS for the drawn core. Every modulator bench simulates opamp_core
+revision f917122 with an empty HOME (2026-12-24). Its last lines were SIGNOFF PASS for the modulator
+and SIGNOFF PASS for the drawn core. The power-down current on VDDA reads 13.71 nA at ff_1p32V_70C
+against the project's 40 nA, since each output pair's drivers stand on a footer that is off in
+power-down (see the note on the footers). Every modulator bench simulates opamp_core
 as extracted from its drawn layout (capacitance only) and every other block from its schematic. The
 common-mode loop bench is the one exception: its loop break needs the net between each CMFB and its
 load gates, which the drawn core joins, so it reads the opamp and CMFB schematics. Peak SNDR comes
@@ -61,10 +62,10 @@ periodic noise analysis. The table of every row at every corner, with its source
 
 The offset, loop and model noise benches reach a true DC point: a run whose operating point came
 from ngspice's transient fallback fails, and a DC deck then starts again from the end of a settling
-transient. Over 30 samples at typical the mean offset less and plus 3 sigma span -6.3 to +6.5 mV.
+transient. Over 30 samples at typical the mean offset less and plus 3 sigma span -6.16 to +5.98 mV.
 
 The drawn core (`signoff run signoff/opamp_core.toml`) passes DRC with zero errors and LVS, takes
-20,462 um^2, and gives pair A 56.0 to 79.9 deg of phase margin over the four corners on the extracted
+21,626 um^2, and gives pair A 55.7 to 79.6 deg of phase margin over the four corners on the extracted
 netlist with its integrator load (the locked limit is 55 deg). Its loads, input pair, Miller arrays
 and CMFB capacitors are drawn in common centroid, and nine project rows hold each group's centroid
 offset at 0 um. Every non-supply net couples to the two first-stage outputs, and to the two Miller
@@ -77,10 +78,11 @@ an input pair drawn AABB, which fails the input pair's centroid row. Its picture
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-The sign-off of that run summed to 217.9 CPU-minutes over its 170 runs (`make cpu`), and `.ci/run`
-took 38.7 minutes on 8 cores, while two other simulations shared the machine. Both miss the
-budget of 180 CPU-minutes and 30 minutes, which stands in the pending list. Each 264-cycle deck took
-about 20 CPU-minutes against the 10-minute line (see the note on simulation cost).
+The sign-off of that run summed to 188.6 CPU-minutes over its 170 runs (`make cpu`), and `.ci/run`
+took 31.1 minutes on 8 cores, its first 14 minutes beside the last of a sine run's transient on one
+core. Both still miss the budget of 180 CPU-minutes and 30 minutes, which stands in the pending
+list. Each 264-cycle deck took 16.2 to 19.3 CPU-minutes against the 10-minute line (see the note on
+simulation cost).
 
 ### Runs outside CI
 
