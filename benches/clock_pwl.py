@@ -3,14 +3,14 @@
 import argparse
 
 PERIOD = 31.25e-6
-EDGE_POINTS = 10
-EDGE_STEP = 0.2e-9
+EDGE_POINTS = 5
+EDGE_STEP = 0.4e-9
 RAMP_TIME = 20e-6
 RAMP_POINTS = 2000
 
 
 def edge(start, rising):
-    """Points of one 2 ns edge, one every 0.2 ns."""
+    """Points of one 2 ns edge, one every 0.4 ns."""
     points = []
     for index in range(1, EDGE_POINTS + 1):
         fraction = index / EDGE_POINTS

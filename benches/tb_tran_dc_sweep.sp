@@ -28,13 +28,14 @@ cin inn 0 2p
 * device under test first, so the kit draws its mismatch as in the model's block benches
 xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
 
-* clock and power-down through kit buffers, outputs into kit buffers
+* clock and power-down through kit buffers, outputs into the input capacitance of kit buffers
 xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
 xpd pd_src 0 edge_source t=1u v0={vddd} v1=0
 xbpd pd pd_src vbench 0 sg13g2_buf_1
-xbdout dout_buf dout vbench 0 sg13g2_buf_1
-xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
+* DOUT and RDY each drive the input capacitance of a kit buffer (2.26 fF, typical Liberty)
+cdout dout 0 2.26f
+crdy rdy 0 2.26f
 
 .control
 * RDY rises at about 94 us and the 256th bit after it falls due at 8.08 ms

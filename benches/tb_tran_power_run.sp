@@ -29,8 +29,9 @@ xbclk clk clk_src vbench 0 sg13g2_buf_1
 xpd pd_src 0 edge_source t=1u v0={vddd} v1=0
 xbpd pd pd_src vbench 0 sg13g2_buf_1
 xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
-xbdout dout_buf dout vbench 0 sg13g2_buf_1
-xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
+* DOUT and RDY each drive the input capacitance of a kit buffer (2.26 fF, typical Liberty)
+cdout dout 0 2.26f
+crdy rdy 0 2.26f
 
 .control
 save i(vdda) i(vddd) i(vrp) v(vdda) v(vddd) v(refp)

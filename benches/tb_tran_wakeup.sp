@@ -33,10 +33,11 @@ xbclk clk clk_src vbench 0 sg13g2_buf_1
 xpd pd_src 0 edge_source t={release} v0={vddd} v1=0
 xbpd pd pd_src vbench 0 sg13g2_buf_1
 
-* the modulator and the buffers that its outputs drive
+* the modulator and the load that its outputs drive
 xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
-xbrdy rdy_buf rdy vbench 0 sg13g2_buf_1
-xbdout dout_buf dout vbench 0 sg13g2_buf_1
+crdy rdy 0 2.26f
+* DOUT and RDY each drive the input capacitance of a kit buffer (2.26 fF, typical Liberty)
+cdout dout 0 2.26f
 
 * bias monitor: one unit of the tail mirror, copying the first-stage bias
 vmon mon 0 0

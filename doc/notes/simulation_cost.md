@@ -119,6 +119,21 @@ at trtol 2, which put the model gap at 0.89 %FS against the 0.5 %FS of model_agr
 on the decision that hangs in the long decks). The 18 to 20 % that trtol 2 saves therefore stays out
 of the sign-off.
 
+Two changes that keep the simulated circuit went in after the sign-off of f917122 (188.6
+CPU-minutes, 31.1 minutes): the clock and logic edges take a point every 0.4 ns instead of 0.2 ns
+(still 2 ns ramps), and DOUT and RDY drive a 2.26 fF capacitor, the input capacitance of the kit
+buffer in the typical Liberty, instead of two kit buffers. 41-bit runs (40 cycles after RDY) against
+the decks of f917122, the four side by side:
+
+| Corner | CPU before | CPU after | Points before | Points after | Bits |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 155 s | 141 s | 18,864 | 16,988 | same |
+| ss_1p08V_0C | 162 s | 152 s | 18,885 | 17,416 | differ from bit 37 |
+
+At ss_1p08V_0C the bits part at the decision on 0.15 mV of v2 that hangs in the deck before the
+change (see the note on the decision that hangs in the long decks), whose sign the long decks'
+tolerances leave open either way.
+
 The CPU time of a run also follows the load of the machine. The tt deck at 0.3 of full scale took
 960 CPU-seconds in the clean-clone sign-off of 449ce21 and 1169 in a scratch run beside seven other
 simulations, with the design changed only by the antenna diodes and the order of the netlist.
