@@ -285,7 +285,7 @@ it in its footer.
 What is not met yet
 -------------------
 
-Every row of the specification is met in the last sign-off run (clean clone of f917122), whose last
+Every row of the specification is met in the last sign-off run (clean clone of b961ec7), whose last
 lines are SIGNOFF PASS for the modulator and for the drawn core. The items that remain open stand in
 ``signoff/pending``, and ``make pending`` prints them. In plain words:
 
@@ -293,9 +293,9 @@ lines are SIGNOFF PASS for the modulator and for the drawn core. The items that 
   stretch row. Stretch rows gate nothing. The in-band circuit noise that the model draws is about
   50 to 57 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
   budget).
-- The sign-off summed to 188.6 CPU-minutes against a budget of 180, a whole CI run took 31.1
-  minutes against 30 on 8 cores, and each 264-cycle whole-circuit deck takes 16 to 19 CPU-minutes
-  against 10.
+- The sign-off summed to 185.6 CPU-minutes against a budget of 180, and each 264-cycle
+  whole-circuit deck takes 16 to 18 CPU-minutes against 10. A whole CI run took 28.1 minutes on 8
+  cores, within its 30.
 - On a 2048-cycle sine at typical the transistors reach 74.57 dB against the model's 69.90 dB mean
   over 10 noise seeds, 2.67 seed spreads apart against 2 (``make sine-run``). The transient
   carries no device noise; the model without it gives 76.34 dB, and 73.56 dB with the leaks and

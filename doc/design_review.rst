@@ -217,7 +217,7 @@ of a later reading of the plan.
      - The bench runner fails any run that used the fallback. The DC benches set gmin to 1e-15 and,
        where the fallback is still needed, or no operating point is found, start again from the end
        of a settling transient. Over 30 samples at typical the offset spans -6.16 to +5.98 mV as
-       mean less and plus 3 sigma (clean-clone sign-off of f917122). The model's gain and noise
+       mean less and plus 3 sigma (clean-clone sign-off of b961ec7). The model's gain and noise
        deck runs each pair in a deck of its own (see the note on its operating point).
      - ``offset``, ``loop_gain`` and ``cm_loop``; ``tests/test_compose.py``.
    * - V4
@@ -256,7 +256,7 @@ of a later reading of the plan.
      - o1p and o1n run as shielded twin tracks, and the Miller arrays of each pair lie side by side
        with the same neighbours. On the extracted netlist every non-supply net couples to the two
        halves within 0.114 fF (first stage), 0.133 fF (plates of pair A) and 0.103 fF (plates of
-       pair B), against 0.2 fF (f917122, with the footers).
+       pair B), against 0.2 fF (b961ec7, with the footers).
      - The coupling rows of ``signoff/opamp_core.toml``; ``tests/test_coupling.py``.
    * - V8
      - The model's block decks did not draw the mismatch of the die of the whole circuit.
@@ -269,7 +269,7 @@ of a later reading of the plan.
      - medium
      - The in-band noise of four seeds is averaged at each amplitude and the spread printed. The
        first-stage load fault is caught at three of four corners: 65.75 dB at typical, 65.53 dB at
-       ss_1p08V_0C and 64.83 dB at ss_1p08V_70C against 66 dB (f917122).
+       ss_1p08V_0C and 64.83 dB at ss_1p08V_70C against 66 dB (b961ec7).
      - ``peak_sndr`` and the fault ``first_stage_load_uncrossed``.
    * - V10
      - The model settled each phase from the previous output instead of the zero it starts from.
@@ -293,8 +293,9 @@ of a later reading of the plan.
      - The model agreement comes from the dc_sweep run, the long decks take 0.2 ns clock points and
        a 1 us maximum step, the wake-up runs one short and one long deck, the model's block decks
        drop the idle logic, and its sweep refines a 2 dB grid. ``make cpu`` sums the CPU of every
-       simulation from the runs' logs. On a clean clone of f917122 the sum was 188.6 CPU-minutes
-       and .ci/run took 31.1 minutes, both still above the budget. trtol 2 saves 18 to 20 % of a
+       simulation from the runs' logs. The bench edges take a point every 0.4 ns and the outputs a
+       capacitive load. On a clean clone of b961ec7 the sum was 185.6 CPU-minutes, above the 180
+       of the budget, and .ci/run took 28.1 minutes, within its 30. trtol 2 saves 18 to 20 % of a
        long deck but stays out, because at ss_1p08V_0C it let one decision hang for three cycles
        (see the notes on the simulation cost and on the decision that hangs in the long decks).
      - ``make cpu`` in ``.ci/run``; ``cpu_budget`` is pending.

@@ -47,7 +47,7 @@ the branch while its pair is off.
 ## Results
 
 The figures of this project come from the sign-off run that `.ci/run` made on a clean clone of
-revision f917122 with an empty HOME (2026-12-24). Its last lines were SIGNOFF PASS for the modulator
+revision b961ec7 with an empty HOME (2026-12-24). Its last lines were SIGNOFF PASS for the modulator
 and SIGNOFF PASS for the drawn core. The power-down current on VDDA reads 13.71 nA at ff_1p32V_70C
 against the project's 40 nA, since each output pair's drivers stand on a footer that is off in
 power-down (see the note on the footers). Every modulator bench simulates opamp_core
@@ -78,11 +78,10 @@ an input pair drawn AABB, which fails the input pair's centroid row. Its picture
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-The sign-off of that run summed to 188.6 CPU-minutes over its 170 runs (`make cpu`), and `.ci/run`
-took 31.1 minutes on 8 cores, its first 14 minutes beside the last of a sine run's transient on one
-core. Both still miss the budget of 180 CPU-minutes and 30 minutes, which stands in the pending
-list. Each 264-cycle deck took 16.2 to 19.3 CPU-minutes against the 10-minute line (see the note on
-simulation cost).
+The sign-off of that run summed to 185.6 CPU-minutes over its 170 runs (`make cpu`), and `.ci/run`
+took 28.1 minutes on 8 cores with nothing else on the machine. The 30 minutes are met; the 180
+CPU-minutes are not, and stand in the pending list. Each 264-cycle dc_sweep command took 16.1 to
+17.8 CPU-minutes against the 10-minute line (see the note on simulation cost).
 
 ### Runs outside CI
 

@@ -47,3 +47,7 @@ the CPU budget. The hang is the reason trtol 2 stays out of the long decks (see 
 simulation cost): at trtol 2 the same decision hung for three cycles, the error rose to 0.9229 %FS
 and the gap to 0.89 %FS, above the 0.5 %FS of model_agreement. dc_sweep prints the largest
 clock-to-done delay as decision_ns, so a hang shows as a delay of a whole cycle in its log.
+
+After the bench edges went to a point every 0.4 ns (b961ec7), the dc_sweep deck at ss_1p08V_0C took
+that decision without a hang, and its error and gap are back at 0.0195 and 0.0122 %FS: the event
+follows the time points, and a later change may bring it back at some corner.

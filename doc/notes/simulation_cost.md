@@ -134,6 +134,24 @@ At ss_1p08V_0C the bits part at the decision on 0.15 mV of v2 that hangs in the 
 change (see the note on the decision that hangs in the long decks), whose sign the long decks'
 tolerances leave open either way.
 
+The clean-clone sign-off of b961ec7, with both changes, summed to 185.6 CPU-minutes against 188.6
+for f917122, and .ci/run took 28.1 against 31.1 minutes (f917122 shared its first 14 minutes with
+one other simulation). Every row stayed met, and the dc_sweep deck at ss_1p08V_0C no longer hangs
+(error 0.0195 %FS, gap 0.0122 %FS). The settling bench at ss_1p08V_0C, however, moved more than
+the bits suggest: `signoff sim signoff/modulator.toml settling --corner ss_1p08V_0C` gives
+
+| Figure | f917122 | b961ec7 |
+|---|---|---|
+| final output of pair A | 485.91 mV | 501.34 mV |
+| final output of pair B | 367.80 mV | 398.79 mV |
+| settling time of pair B | 1.886 us | 2.011 us |
+| summing floor at the phase ends (row summing_floor, at least -20 mV) | 4.94 mV | -15.62 mV |
+| lowest summing node within a phase | -155.48 mV | -155.26 mV |
+
+with the circuit unchanged, so this bench's end state at that corner depends on the time points
+taken by some tens of millivolts. Its cause is not found yet; the row is met in both, with 4.4 mV
+to spare in the later run.
+
 The CPU time of a run also follows the load of the machine. The tt deck at 0.3 of full scale took
 960 CPU-seconds in the clean-clone sign-off of 449ce21 and 1169 in a scratch run beside seven other
 simulations, with the design changed only by the antenna diodes and the order of the netlist.
