@@ -35,8 +35,8 @@ xbpd pd pd_src vbench 0 sg13g2_buf_1
 
 * the modulator and the load that its outputs drive
 xdut vdda vddd 0 inp inn refp refn ibias clk pd rdy dout modulator
-crdy rdy 0 2.26f
 * DOUT and RDY each drive the input capacitance of a kit buffer (2.26 fF, typical Liberty)
+crdy rdy 0 2.26f
 cdout dout 0 2.26f
 
 * bias monitor: one unit of the tail mirror, copying the first-stage bias

@@ -39,17 +39,13 @@ def run(deck, name, params=None, settle_on_fallback=False):
     source = os.path.join(ROOT, deck)
     try:
         output, fell_back = simulate(deck_from(source, folder, params), folder, allow_fallback=settle_on_fallback)
+        reason = "needed the transient fallback"
     except SystemExit as stop:
         if not (settle_on_fallback and found_no_operating_point(os.path.join(folder, "ngspice.log"))):
             raise
-        print(f"blocks: {name} found no operating point ({stop}), so it starts again from a settled circuit",
-              flush=True)
-        fell_back = True
-    else:
-        if fell_back:
-            print(f"blocks: {name} needed the transient fallback, so it starts again from a settled circuit",
-                  flush=True)
+        fell_back, reason = True, f"found no operating point ({stop})"
     if fell_back:
+        print(f"blocks: {name} {reason}, so it starts again from a settled circuit", flush=True)
         os.replace(os.path.join(folder, "ngspice.log"), os.path.join(folder, "ngspice_fallback.log"))
         title, body = split_deck(source)
         includes = [settle(title, body, params or {}, folder, "", SETTLE_SECONDS)]

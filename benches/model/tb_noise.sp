@@ -34,7 +34,8 @@ xbias ibias en en vbp1 vbp2 vrst vdda 0 bias
 vclk clk_src 0 0
 .include $ROOT/benches/model/bench_cells.inc
 
-* phase levels of the pair that is on
+* phase levels of the pair that is on; the control section reads pair_b too
+.csparam pair_b={pair_b}
 vp1 p1 0 {vddd * (1 - pair_b)}
 vena ena 0 {vddd * (1 - pair_b)}
 vena_b ena_b 0 {vddd * pair_b}
@@ -90,7 +91,6 @@ rzan xop.xamp_zan xop.xamp_o1n 1e13
 rzbn xop.xamp_zbn xop.xamp_o1n 1e13
 
 * 1 GOhm from each footer source to VSS, as in the loop benches
-.csparam pair_b={pair_b}
 rsa xop.xamp_sa 0 1g
 rsb xop.xamp_sb 0 1g
 
