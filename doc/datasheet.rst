@@ -297,6 +297,7 @@ lines are SIGNOFF PASS for the modulator and for the drawn core. The items that 
   whole-circuit deck takes 16 to 18 CPU-minutes against 10. A whole CI run took 28.1 minutes on 8
   cores, within its 30.
 - On a 2048-cycle sine at typical the transistors reach 74.57 dB against the model's 69.90 dB mean
-  over 10 noise seeds, 2.67 seed spreads apart against 2 (``make sine-run``). The transient
+  over 10 noise seeds, 2.67 seed spreads apart against 2 (``make sine-run`` on 0ab1b72, opamp_core
+  extracted and the rest from the schematics, against the real-number model). The transient
   carries no device noise; the model without it gives 76.34 dB, and 73.56 dB with the leaks and
   previous-bit terms fitted on the transistors.
