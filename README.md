@@ -80,7 +80,8 @@ and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scal
 
 The sign-off of that run summed to 185.6 CPU-minutes over its 170 runs (`make cpu`), and `.ci/run`
 took 28.1 minutes on 8 cores with nothing else on the machine. The 30 minutes are met; the 180
-CPU-minutes are not, and stand in the pending list. Each 264-cycle dc_sweep command took 16.1 to
+CPU-minutes are not, and stand in the pending list. A last `.ci/run` in a fresh clone of 4a06e5b
+(`HOME` empty, `CI=true`, beside a `make demo`) passed in 29.8 minutes with 183.4 CPU-minutes. Each 264-cycle dc_sweep command took 16.1 to
 17.8 CPU-minutes against the 10-minute line (see the note on simulation cost).
 
 ### Runs outside CI
@@ -91,7 +92,7 @@ CPU-minutes are not, and stand in the pending list. Each 264-cycle dc_sweep comm
 | `make first-stage-mismatch` | the opamp's first stage over 200 mismatch samples at ss_1p08V_0C; no sample bistable, table in `doc/first_stage_mismatch.rst` |
 | `make overload` | the whole converter at ff_1p32V_70C, 1.2 of full scale for 32 cycles and then 0.3; the lowest Miller plate reaches -164 mV, the lowest first-stage output -180 mV and the lowest summing node -191 mV against the -300 mV line, and the bits track again 10 cycles after the step (run on 0ab1b72, the redrawn core with the footers), record in `doc/overload.rst` |
 | `make sine-run` | the whole converter on a sine of -4.5 dBFS for 2048 cycles at typical against the model (run on 0ab1b72, the core with the footers): transistors 74.57 dB, model 69.90 dB over 10 noise seeds (1.75 dB spread), 2.67 spreads apart against 2, so not met; the transient carries no device noise, and the model without it gives 76.34 dB (73.56 dB with the leaks and previous-bit terms fitted on the transistors); record in `doc/sine_run.rst` |
-| `make demo` on a fresh clone with an empty HOME | ran through on b961ec7 in 15.3 minutes: sinc2 mean 0.2998, error 0.0195 %FS, model gap 0.0244 %FS |
+| `make demo` on a fresh clone with an empty HOME | ran through on b961ec7 in 15.3 minutes, and on 4a06e5b in 19.3 minutes beside a `.ci/run`: sinc2 mean 0.2998, error 0.0195 %FS, model gap 0.0244 %FS |
 | `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; both met (common modes within 1.43 mV of cycle 20, settled summing nodes at or above -1.64 mV, sinc2 mean within 0.142 %FS), record in `doc/long_run.rst` |
 
 ## Using the project
