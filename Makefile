@@ -58,10 +58,10 @@ signoff: netlists packages layout
 	@$(MAKE) --no-print-directory pending cpu
 
 # Sum the CPU of every simulation of the last sign-off
-# The 180-minute budget is still missed and stands in signoff/pending, so the sum is printed only.
+# 180 CPU-minutes let a 2-core machine finish CI within its 120 minutes.
 cpu:
 	@echo "== CPU of the sign-off"
-	$(PYTHON) benches/cpu_minutes.py \
+	$(PYTHON) benches/cpu_minutes.py --max-minutes 180 \
 	  $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 pending:

@@ -3,17 +3,19 @@
 import argparse
 
 PERIOD = 31.25e-6
-EDGE_POINTS = 5
-EDGE_STEP = 0.4e-9
+RISE_POINTS = 10
+FALL_POINTS = 2
+EDGE_STEP = 0.2e-9
 RAMP_TIME = 20e-6
-RAMP_POINTS = 2000
+RAMP_POINTS = 100
 
 
 def edge(start, rising):
-    """Points of one 2 ns edge, one every 0.4 ns."""
+    """Points of one edge, one every 0.2 ns: 2 ns rising, 0.4 ns falling."""
+    count = RISE_POINTS if rising else FALL_POINTS
     points = []
-    for index in range(1, EDGE_POINTS + 1):
-        fraction = index / EDGE_POINTS
+    for index in range(1, count + 1):
+        fraction = index / count
         points.append((start + index * EDGE_STEP, fraction if rising else 1 - fraction))
     return points
 
@@ -43,8 +45,9 @@ def pwl_lines(source, pairs):
 def subcircuit(cycles):
     clock = [f"{time:.12g} {{vddd*{level:g}}}" for time, level in clock_points(cycles)]
 
-    # The supply ramp gets a point every 10 ns for the same reason as the clock
-    # edges: at ss_1p08V_0C a plain 20 us ramp stopped near 0.4 V of supply.
+    # Give the supply ramp a point every 200 ns
+    # A plain 20 us ramp stopped at ss_1p08V_0C near 0.4 V of supply, as a plain clock
+    # edge does. A point every 10 ns also ran, at four times the CPU of the wake-up's first 130 us.
     ramp = [f"{RAMP_TIME * index / RAMP_POINTS:.6g} {{level*{index / RAMP_POINTS:g}}}"
             for index in range(RAMP_POINTS + 1)]
     return "\n".join([

@@ -30,8 +30,10 @@ vy y 0 0
 xclk clk_src 0 clock_source
 xbclk clk clk_src vbench 0 sg13g2_buf_1
 xrun run 0 edge_source t=30u v0=0 v1={vddd}
-xrst rst 0 edge_source t=62.55u v0={vddd} v1=0
-xrdy rdy 0 edge_source t=62.55u v0=0 v1={vddd}
+* reset falls and RDY rises 2 ns after the clock edge, as the sequencer's flop drives them,
+* so both come before the comparator's first done and phase 1 takes its packet from its start
+xrst rst 0 edge_source t=62.502u v0={vddd} v1=0
+xrdy rdy 0 edge_source t=62.502u v0=0 v1={vddd}
 
 * blocks of the signal path
 xbias ibias en rdy vbp1 vbp2 vrst vdda 0 bias

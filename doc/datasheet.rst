@@ -144,9 +144,10 @@ Power-down
 PD is asynchronous. While it is high, RDY and DOUT are low, the bias is off, both output pairs are
 off with their outputs at VDDA and every CMFB capacitor is preset. CLK may keep running. The phase
 generator then stays static because its comparator strobe is gated, and the clock reaches only the
-sequencer's clock gate and the strobe gate. The power-down rows are measured in this state, with
-CLK running. Once RDY is high, the sequencer's clock is gated off and only PD acts on the
-sequencer.
+sequencer's three registers, which are held in reset, and the strobe gate. The power-down rows are
+measured in this state, with CLK running. Once RDY is high, the registers keep their state on every
+CLK edge and only PD changes them. They have no clock gate: it would save about 1 nW at typical
+and leak more than that at the fast corner (see the note on the simulation cost).
 
 Real-number model
 -----------------
@@ -154,8 +155,7 @@ Real-number model
 ``model/modulator_model.sv`` is a SystemVerilog model of the macro with real values, for your own
 system simulations and decimation filter work. Its ports are ``clk``, ``pd``, ``vin`` (a real, INP
 less INN in volts), ``rdy`` and ``dout``. It contains the sequencer's own RTL, so RDY and the reset
-cycle behave as on the macro, and it needs the kit's Verilog model of ``sg13g2_lgcp_1``. In each CLK
-cycle it computes, in volts,
+cycle behave as on the macro. In each CLK cycle it computes, in volts,
 
 .. code-block:: text
 
@@ -203,6 +203,16 @@ high. The sndr_model bench prints each term beside the peak SNDR.
 
 The numpy loop in ``model/loop.py`` stays as the ideal reference. With every parameter ideal, the
 SystemVerilog model gives the same bits as the numpy loop (``tests/test_model.py``).
+
+The model is held against the transistors on a sine as well as on DC levels. ``make sine-run``
+(outside CI, on 3435d3a) converted a -4.5 dBFS sine for 2048 cycles at tt_1p20V_27C on the whole
+circuit (opamp_core extracted, the rest from the schematics), with the model's input noise of
+integrator 1 from the block benches of the same run added at the input, since a transient has no
+device noise of its own. On one estimator the transistors gave 67.37 dB against the model's
+69.90 dB mean over 10 noise seeds (1.75 dB spread, lowest 67.29 dB), 1.44 spreads apart against the
+project's line of 2. The record of the transistors holds one draw of the noise. The leaks and
+previous-bit terms fitted on the transistor states move the model's SNDR on long records by
+-0.21 dB, less than the spread of its seeds (see the page on the sine run).
 
 Sequencer logic
 ---------------
@@ -285,7 +295,7 @@ it in its footer.
 What is not met yet
 -------------------
 
-Every row of the specification is met in the last sign-off run (clean clone of b961ec7), whose last
+Every row of the specification is met in the last sign-off run (clean clone of 51f800b), whose last
 lines are SIGNOFF PASS for the modulator and for the drawn core. The items that remain open stand in
 ``signoff/pending``, and ``make pending`` prints them. In plain words:
 
@@ -293,11 +303,7 @@ lines are SIGNOFF PASS for the modulator and for the drawn core. The items that 
   stretch row. Stretch rows gate nothing. The in-band circuit noise that the model draws is about
   50 to 57 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
   budget).
-- The sign-off summed to 185.6 CPU-minutes against a budget of 180, and each 264-cycle
-  whole-circuit deck takes 16 to 18 CPU-minutes against 10. A whole CI run took 28.1 minutes on 8
-  cores, within its 30.
-- On a 2048-cycle sine at typical the transistors reach 74.57 dB against the model's 69.90 dB mean
-  over 10 noise seeds, 2.67 seed spreads apart against 2 (``make sine-run`` on 0ab1b72, opamp_core
-  extracted and the rest from the schematics, against the real-number model). The transient
-  carries no device noise; the model without it gives 76.34 dB, and 73.56 dB with the leaks and
-  previous-bit terms fitted on the transistors.
+- Each 264-cycle whole-circuit deck takes 15 to 17 CPU-minutes against a line of 10. The whole
+  sign-off summed to 168.3 CPU-minutes, within its budget of 180, and a whole CI run took 25.4
+  minutes on 8 cores. The sum varies from run to run by several percent, and one CI run of the
+  circuit of 47f3338 summed to 180.1, over the budget.

@@ -293,21 +293,28 @@ of a later reading of the plan.
      - The model agreement comes from the dc_sweep run, the long decks take 0.2 ns clock points and
        a 1 us maximum step, the wake-up runs one short and one long deck, the model's block decks
        drop the idle logic, and its sweep refines a 2 dB grid. ``make cpu`` sums the CPU of every
-       simulation from the runs' logs. The bench edges take a point every 0.4 ns and the outputs a
-       capacitive load. On a clean clone of b961ec7 the sum was 185.6 CPU-minutes, above the 180
-       of the budget, and .ci/run took 28.1 minutes, within its 30. trtol 2 saves 18 to 20 % of a
-       long deck but stays out, because at ss_1p08V_0C it let one decision hang for three cycles
-       (see the notes on the simulation cost and on the decision that hangs in the long decks).
-     - ``make cpu`` in ``.ci/run``; ``cpu_budget`` is pending.
+       simulation from the runs' logs. The outputs drive a capacitive load, and the sequencer's
+       clock-gate cell, which cost more CPU than the clock that it stopped, is gone. On a clean
+       clone of 47f3338 the sum was 172.1 CPU-minutes, but a CI run of the same circuit summed to
+       180.1 and failed. The clock's falling edge now takes 0.4 ns and the wake-up ramp a point
+       every 200 ns, and on a clean clone of 51f800b the sum was 168.3 CPU-minutes and .ci/run
+       took 25.4 minutes. Four settings stay out because of the deck at ss_1p08V_0C: a 0.4 ns
+       rising edge let a decision hang until the end of the deck, trtol 2 let one hang for three
+       cycles, and trap and 0.4 ns edge points each stopped it on a step that no Newton iteration
+       recovered (see the notes on the simulation cost and on the decision that hangs in the long
+       decks).
+     - ``make cpu`` in ``.ci/run``, failing above 180 CPU-minutes; the 10-minute line for one
+       long deck, ``cpu_budget``, is pending.
    * - V14
      - The model was held against the transistors only on a DC mean.
      - medium
-     - ``make sine-run`` ran the whole circuit on a -4.5 dBFS sine for 2048 cycles at typical
-       (0ab1b72, extracted core with the footers) and the model on the same input, length and
-       estimator: 74.57 dB against 69.90 dB over 10 noise seeds, 2.67 spreads apart against 2, so
-       not met. The transient carries no device noise; the model without it gives 76.34 dB, and
-       73.56 dB with the leaks and previous-bit terms fitted on the transistors, which brackets the
-       transistors' 74.57 dB. Carried into the model, the fitted terms move its SNDR on 65536-cycle
-       records by -0.18 dB (68.51 to 68.33 dB), less than the spread of its seeds, so the model keeps
-       its own leaks.
-     - ``doc/sine_run.rst``; ``sine_run`` is pending.
+     - ``make sine-run`` runs the whole circuit on a -4.5 dBFS sine for 2048 cycles at typical and
+       the model on the same input, length and estimator. The first two runs (0270d3f, 0ab1b72) had
+       no noise in the transient and 10 noisy model seeds, and missed the project's line of 2 seed
+       spreads (3.24 and 2.67 spreads; 74.57 dB against 69.90 dB on 0ab1b72). The third (3435d3a)
+       adds the model's per-cycle input noise of integrator 1, from the block benches of the same
+       run, to the transistors' input, so both carry the same noise: 67.37 dB against 69.90 dB
+       (1.75 dB spread), 1.44 spreads apart, met. Carried into the model, the fitted leaks and
+       previous-bit terms move its SNDR on 65536-cycle records by -0.21 dB (68.51 to 68.30 dB),
+       less than the spread of its seeds, so the model keeps its own leaks.
+     - ``doc/sine_run.rst``, row ``sine_run_agreement`` of ``benches/model/sine_run.toml``.

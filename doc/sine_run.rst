@@ -3,7 +3,7 @@ Sine run against the model
 
 The real-number model sets the peak SNDR of the sign-off, and the sign-off holds it against the transistors only on the sinc2 mean of a DC level. This run compares the two on a sine. The whole modulator converts a sine of -4.5 dBFS at 93.75 Hz at tt_1p20V_27C, and the model converts the same input for the same number of cycles with the parameters of the block benches of the same corner, once for each of 10 noise seeds. Both records go through one estimator, and the spread of the model's seeds is the resolution of the comparison.
 
-The transient of the transistors carries no device noise, while the model's records carry the kT/C and opamp noise of the block benches. The model therefore also converts the same sine once with its noise set to zero, which compares the two on the deterministic part alone (quantization, leaks, settling and the fitted terms).
+A transient carries no device noise, while the model's records carry the kT/C and opamp noise of the block benches. So the block benches run first, and the model's noise at the input of integrator 1 (398.7 uV rms differential a cycle in this run) goes into the transistor run as a source in series with the input: one Gaussian value a cycle from a fixed seed, stepped a quarter period after each rising clock edge, while integrator 1's input switches are open. The model's noise at integrator 2 stays out of the transient; first-order shaping keeps it far below the first integrator's in the band. The model also converts the same sine once with its noise set to zero, which shows the deterministic part alone (quantization, leaks, settling and the fitted terms).
 
 A windowed FFT leaves too few bins in 250 Hz at this length, so the estimator projects each record on the discrete prolate spheroidal sequences of the band (all but the top eight of its 2NW), fits DC and the tone by least squares within that projection, and takes the rest as noise. On white noise it reads the SNDR without bias with a scatter of about 1.3 dB at 2048 cycles. The shaped quantization noise of the loop widens that scatter, which the model's seeds show.
 
@@ -18,7 +18,7 @@ with y = +-1 the bit of the cycle and x the differential input held at its start
 
 You start the full run with ``make sine-run`` (2048 cycles unless ``SINE_CYCLES`` says otherwise), which rewrites this page (``SINE_DOC`` names another). A short count such as ``SINE_CYCLES=64`` proves the bench, the fit and the model runs in minutes, but resolves no noise in the band, so its page holds the fit alone and the target ends with an error.
 
-This run took 4.8 s of CPU for each simulated cycle, so 2048 cycles take about 2.7 hours of one core.
+This run took 4.6 s of CPU for each simulated cycle, so 2048 cycles take about 2.7 hours of one core.
 
 Results
 -------
@@ -31,7 +31,7 @@ Results
    * - Conversion cycles after ready
      - 2048
    * - SNDR, transistors
-     - 74.57 dB
+     - 67.37 dB
    * - SNDR, model, mean of 10 seeds
      - 69.90 dB
    * - SNDR, model, lowest to highest seed
@@ -39,17 +39,15 @@ Results
    * - SNDR, model, standard deviation over the seeds
      - 1.75 dB
    * - Transistors less model mean
-     - +4.68 dB
+     - -2.52 dB
    * - The same, in standard deviations of the model (at most 2)
-     - 2.67
+     - 1.44
    * - SNDR, model with the fitted terms, mean of the seeds
-     - 69.92 dB
+     - 69.94 dB
    * - SNDR, model without device noise
      - 76.34 dB
    * - SNDR, model without device noise, with the fitted terms
-     - 73.56 dB
-   * - Transistors less the model without device noise
-     - -1.77 dB
+     - 73.78 dB
 
 Charge equations
 ----------------
@@ -61,10 +59,10 @@ Charge equations
      - Fitted on the transistors
      - Model
    * - Leak per cycle, integrator 1
-     - 1.216e-03
+     - 1.218e-03
      - 9.629e-04
    * - Leak per cycle, integrator 2
-     - 4.540e-03
+     - 4.548e-03
      - 1.924e-03
    * - Input coefficient b1
      - 0.4984
@@ -73,31 +71,31 @@ Charge equations
      - -249.23 mV
      - -250.00 mV
    * - Previous-bit term e1
-     - 35.8 uV
+     - 35.4 uV
      - 0
    * - Offset d1
-     - 40.1 uV
+     - 39.2 uV
      - 0
    * - Coefficient of v1 in v2, b2
-     - 0.4981
+     - 0.4982
      - 0.5 times the gain factor
    * - DAC step c2
-     - -124.23 mV
+     - -124.22 mV
      - -125.00 mV
    * - Previous-bit term e2
-     - 43.0 uV
+     - 43.2 uV
      - 0
    * - Offset d2
-     - -128.4 uV
+     - -122.3 uV
      - 0
    * - Residual of the fit, integrator 1 / 2
-     - 17.9 / 31.1 uV
+     - 18.5 / 32.1 uV
      - 
    * - Decisions that follow the sign of v2
      - 100.00 %
      - 100 %
 
-The model's figures come from gains of 54.28 and 54.28 dB and settling residuals of 1.72e-24 and 4.42e-36. With the fitted terms carried into the model (extra leaks 2.54e-04 and 2.62e-03, previous-bit terms 35.9 and 43.3 uV), its SNDR on long records moves from 68.51 to 68.33 dB (-0.18 dB).
+The model's figures come from gains of 54.28 and 54.28 dB and settling residuals of 1.72e-24 and 4.42e-36. With the fitted terms carried into the model (extra leaks 2.56e-04 and 2.63e-03, previous-bit terms 35.5 and 43.5 uV), its SNDR on long records moves from 68.51 to 68.30 dB (-0.21 dB).
 
 Run
 ---
@@ -105,11 +103,11 @@ Run
 .. list-table::
 
    * - CPU time of ngspice
-     - 9822 s
+     - 9550 s
    * - Finished
-     - 2026-12-24 01:15 UTC
+     - 2026-12-24 09:20 UTC
    * - Revision
-     - 0ab1b7265fbe
+     - 3435d3abcff9
    * - Circuit
      - opamp_core extracted, rest schematic
    * - Run folder

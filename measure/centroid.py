@@ -12,17 +12,19 @@ from pathlib import Path
 # Magic's IHP technology draws in 10 nm lambda, and "magscale 1 2" halves it
 UNIT_UM = {("ihp-sg13g2", "1 2"): 0.005}
 
-# Each group lists its sides, each side the instances whose centroid must meet the others
+# Each drawn cell's groups, each group's sides the instances whose centroid must meet the others
 GROUPS = {
-    "input_pair": [r"XM1[a-d]", r"XM2[a-d]"],
-    "first_stage_diode_loads": [r"XM3[ab]?", r"XM5[ab]?"],
-    "first_stage_cross_loads": [r"XM4[ab]?", r"XM6[ab]?"],
-    "output_loads_a": [r"XMLA1_\d+", r"XMLA2_\d+"],
-    "output_loads_b": [r"XMLB1_\d+", r"XMLB2_\d+"],
-    "miller_a": [r"XCMA1_\d+", r"XCMA2_\d+"],
-    "miller_b": [r"XCMB1_\d+", r"XCMB2_\d+"],
-    "cmfb_caps_a": [r"XCaXCS1_\d+", r"XCaXCS2_\d+", r"XCaXCR_\d+"],
-    "cmfb_caps_b": [r"XCbXCS1_\d+", r"XCbXCS2_\d+", r"XCbXCR_\d+"],
+    "opamp_core": {
+        "input_pair": [r"XM1[a-d]", r"XM2[a-d]"],
+        "first_stage_diode_loads": [r"XM3[ab]?", r"XM5[ab]?"],
+        "first_stage_cross_loads": [r"XM4[ab]?", r"XM6[ab]?"],
+        "output_loads_a": [r"XMLA1_\d+", r"XMLA2_\d+"],
+        "output_loads_b": [r"XMLB1_\d+", r"XMLB2_\d+"],
+        "miller_a": [r"XCMA1_\d+", r"XCMA2_\d+"],
+        "miller_b": [r"XCMB1_\d+", r"XCMB2_\d+"],
+        "cmfb_caps_a": [r"XCaXCS1_\d+", r"XCaXCS2_\d+", r"XCaXCR_\d+"],
+        "cmfb_caps_b": [r"XCbXCS1_\d+", r"XCbXCS2_\d+", r"XCbXCR_\d+"],
+    },
 }
 
 
@@ -135,6 +137,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
+        if options.cell not in GROUPS:
+            raise ValueError(f"no matched groups are listed for {options.cell}")
         centres, cells = read_instances(options.layout)
         print(f"centroid: {len(centres)} instances in {options.layout}")
 
@@ -148,7 +152,7 @@ def main(argv=None):
         else:
             print("centroid: no extracted netlist given, so the device count is not compared")
 
-        for group, sides in GROUPS.items():
+        for group, sides in GROUPS[options.cell].items():
             print(f"{group}_um = {centroid_offset(centres, sides):.3f}")
     except ValueError as error:
         print(f"centroid: {error}", file=sys.stderr)

@@ -11,25 +11,14 @@ module sequencer (
 
     logic release_meta;
     logic release_sync;
-    logic clk_gated;
 
     // Enable the bias as soon as power-down falls
     assign en = !pd;
 
-    // Stop the clock once ready
-    // The kit cell is instantiated because the Yosys clockgate pass folds the hold of rdy
-    // into plain logic and leaves that flop on the free clock. Simulation of this file
-    // therefore needs the kit's Verilog model of sg13g2_lgcp_1.
-    sg13g2_lgcp_1 clock_gate (
-        .CLK (clk),
-        .GATE(!rdy),
-        .GCLK(clk_gated)
-    );
-
     // Synchronize the release, then step to run and ready
     // release_meta can go metastable when pd falls close to an edge, so nothing but
     // release_sync samples it.
-    always_ff @(posedge clk_gated or posedge pd) begin
+    always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             release_meta <= 1'b0;
             release_sync <= 1'b0;

@@ -23,7 +23,6 @@ module tb_sequencer;
     wire en = dut.en;
     wire run = dut.run;
     wire reset = dut.reset;
-    wire clk_gated = dut.sequencer.clk_gated;
 
     integer failures = 0;
     integer unknown_outputs = 0;
@@ -136,11 +135,6 @@ module tb_sequencer;
     always @(negedge run) begin
         #(SETTLE_NS);
         if (dout !== 1'b0) fail("dout not cleared when run fell");
-    end
-
-    // Check that the gated clock stops once RDY is high
-    always @(posedge clk_gated) begin
-        if (rdy === 1'b1) fail("the sequencer clock ran while rdy was high");
     end
 
     // Release power-down at an offset after a rising edge

@@ -13,18 +13,18 @@ def test_mirrored_instance_is_placed_by_its_transform(cases):
 
 def test_abba_row_shares_its_centroid(cases):
     centres, _ = read_instances(cases / "layout" / "input_row.mag")
-    assert centroid_offset(centres, GROUPS["input_pair"]) == pytest.approx(0.0, abs=1e-9)
+    assert centroid_offset(centres, GROUPS["opamp_core"]["input_pair"]) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_aabb_row_is_two_pitches_off(cases):
     centres, _ = read_instances(cases / "layout" / "input_row_aabb.mag")
-    assert centroid_offset(centres, GROUPS["input_pair"]) == pytest.approx(10.0)
+    assert centroid_offset(centres, GROUPS["opamp_core"]["input_pair"]) == pytest.approx(10.0)
 
 
 def test_rotated_capacitor_block(cases):
     centres, _ = read_instances(cases / "layout" / "three_sides.mag")
     assert centres["XCaXCS1_1"] == pytest.approx((16.8, -10.0))
-    assert centroid_offset(centres, GROUPS["cmfb_caps_a"]) == pytest.approx(0.0, abs=1e-9)
+    assert centroid_offset(centres, GROUPS["opamp_core"]["cmfb_caps_a"]) == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("moved", ["XCaXCR_1", "XCaXCS1_0"])
@@ -37,23 +37,29 @@ def test_worst_side_is_found_whichever_side_moves(cases, tmp_path, moved):
     layout = tmp_path / "moved.mag"
     layout.write_text("\n".join(text) + "\n")
     centres, _ = read_instances(layout)
-    assert centroid_offset(centres, GROUPS["cmfb_caps_a"]) == pytest.approx(1.0)
+    assert centroid_offset(centres, GROUPS["opamp_core"]["cmfb_caps_a"]) == pytest.approx(1.0)
 
 
 def test_figures_are_printed(cases, capsys, monkeypatch):
-    monkeypatch.setattr("measure.centroid.GROUPS", {"input_pair": GROUPS["input_pair"]})
+    monkeypatch.setattr("measure.centroid.GROUPS", {"opamp_core": {"input_pair": GROUPS["opamp_core"]["input_pair"]}})
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert main([str(cases / "layout" / "input_row_aabb.mag")]) == 0
     assert "input_pair_um = 10.000" in capsys.readouterr().out
 
 
 def test_layout_is_compared_with_the_extracted_netlist(cases, capsys, monkeypatch):
-    monkeypatch.setattr("measure.centroid.GROUPS", {"input_pair": GROUPS["input_pair"]})
+    monkeypatch.setattr("measure.centroid.GROUPS", {"opamp_core": {"input_pair": GROUPS["opamp_core"]["input_pair"]}})
     netlist = cases / "layout" / "input_row.spice"
     assert extracted_devices(netlist, "opamp_core") == {"sg13_lv_pmos": 4}
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert main([str(cases / "layout" / "input_row.mag")]) == 0
     assert "the same 4 devices" in capsys.readouterr().out
+
+
+def test_cell_without_groups_fails(cases, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main([str(cases / "layout" / "input_row.mag"), "--cell", "comparator"]) == 1
+    assert "no matched groups are listed for comparator" in capsys.readouterr().err
 
 
 def test_layout_that_was_not_extracted_fails(cases, tmp_path, capsys):

@@ -8,7 +8,7 @@ import pytest
 from tests.conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "benches" / "model"))
-from post_sine_run import A1_VREF, B2_VREF, charge_terms, fit_charge  # noqa: E402
+from post_sine_run import A1_VREF, B2_VREF, charge_terms, fit_charge, started_on  # noqa: E402
 
 
 def loop_states(cycles, leak_1, leak_2, memory_1, memory_2, polarity=1.0, seed=1):
@@ -55,3 +55,13 @@ def test_fit_of_garbled_states_fails():
     states["v1"][40] = np.nan
     with pytest.raises(ValueError, match="not finite"):
         fit_charge(states)
+
+
+def test_revision_comes_from_the_start_of_the_run(tmp_path):
+    (tmp_path / "revision.json").write_text('{"revision": "0123456789ab", "changed": true}')
+    assert started_on(str(tmp_path)) == {"revision": "0123456789ab", "changed": True}
+
+
+def test_run_without_a_recorded_revision_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no revision recorded"):
+        started_on(str(tmp_path))

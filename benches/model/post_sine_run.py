@@ -6,13 +6,12 @@ import glob
 import json
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blocks import ROOT, block_figures  # noqa: E402
+from blocks import ROOT  # noqa: E402
 
 from measure.bitstream import edges, sample  # noqa: E402
 from measure.sndr import mean_sndr_db, short_record_sndr_db  # noqa: E402
@@ -175,9 +174,17 @@ def cpu_seconds(folder):
     return float(match[1]) if match else None
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown"
+def started_on(folder):
+    """Revision of the work tree when run_sine.py started, and whether it had local changes.
+
+    The run lasts hours, so the tree at its end need not be the one that it ran.
+    """
+    try:
+        with open(os.path.join(folder, "revision.json")) as handle:
+            started = json.load(handle)
+        return {"revision": str(started["revision"]), "changed": bool(started["changed"])}
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"sine_run: no revision recorded at the start of the run ({error})")
 
 
 def measure(folder):
@@ -196,12 +203,15 @@ def measure(folder):
     fits = fit_charge(cycles)
     figures.update(fits)
 
-    # set the model from the block benches of this corner
+    # set the model from the block benches that run_sine.py ran before the transient
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     try:
-        parameters = model_parameters(block_figures(), temp_c)
-    except (RuntimeError, ValueError) as error:
-        sys.exit(f"sine_run: block benches failed: {error}")
+        with open(os.path.join(folder, "block_figures.json")) as handle:
+            parameters = model_parameters(json.load(handle), temp_c)
+    except OSError as error:
+        sys.exit(f"sine_run: no block figures from run_sine.py ({error.strerror})")
+    except ValueError as error:
+        sys.exit(f"sine_run: block figures: {error}")
     leaks = model_leaks(parameters)
     terms = charge_terms(fits, leaks)
     figures.update(leaks)
@@ -217,7 +227,7 @@ def measure(folder):
         model = record_sndr(plain, count)
         with_terms = record_sndr(carried, count)
 
-        # the transient carries no device noise, so the model also converts without it
+        # the deterministic part alone: the model without its noise
         quiet = dict(parameters, NOISE_1=0.0, NOISE_2=0.0)
         noiseless = record_sndr(compile_seeds(quiet, folder, "noiseless", RECORD_SEEDS[:1]), count)
         noiseless_terms = record_sndr(compile_seeds(dict(quiet, **terms), folder, "noiseless_carried",
@@ -246,7 +256,6 @@ def measure(folder):
     if transistor is not None and noiseless is not None:
         figures["sndr_noiseless_db"] = float(noiseless[0])
         figures["sndr_noiseless_carried_db"] = float(noiseless_terms[0])
-        figures["gap_noiseless_db"] = transistor - float(noiseless[0])
 
     cpu = cpu_seconds(folder)
     if cpu is not None:
@@ -264,9 +273,7 @@ def measure(folder):
     summary = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "finished": datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"),
-        "revision": git("rev-parse", "--short=12", "HEAD"),
-        "changed": bool(git("status", "--porcelain", "--untracked-files=no", "--",
-                            "blocks", "benches", "signoff", "rtl", "model", "measure")),
+        **started_on(folder),
         "parameters": parameters,
         "figures": figures,
     }
@@ -309,9 +316,14 @@ def report(path, command, out):
         f"{len(RECORD_SEEDS)} noise seeds. Both records go through one estimator, and the spread of the "
         "model's seeds is the resolution of the comparison.",
         "",
-        "The transient of the transistors carries no device noise, while the model's records carry the "
-        "kT/C and opamp noise of the block benches. The model therefore also converts the same sine once "
-        "with its noise set to zero, which compares the two on the deterministic part alone (quantization, "
+        "A transient carries no device noise, while the model's records carry the kT/C and opamp noise "
+        "of the block benches. So the block benches run first, and the model's noise at the input of "
+        f"integrator 1 ({1e6 * parameters['NOISE_1']:.1f} uV rms differential a cycle in this run) goes "
+        "into the transistor run as a source in series with the input: one Gaussian value a cycle from a "
+        "fixed seed, stepped a quarter period after each rising clock edge, while integrator 1's input "
+        "switches are open. The model's noise at integrator 2 stays out of the transient; first-order "
+        "shaping keeps it far below the first integrator's in the band. The model also converts the same "
+        "sine once with its noise set to zero, which shows the deterministic part alone (quantization, "
         "leaks, settling and the fitted terms).",
         "",
         "A windowed FFT leaves too few bins in 250 Hz at this length, so the estimator projects each record "
@@ -365,8 +377,6 @@ def report(path, command, out):
          value("sndr_noiseless_db", lambda v: f"{v:.2f} dB")),
         ("SNDR, model without device noise, with the fitted terms",
          value("sndr_noiseless_carried_db", lambda v: f"{v:.2f} dB")),
-        ("Transistors less the model without device noise",
-         value("gap_noiseless_db", lambda v: f"{v:+.2f} dB")),
     ]
     if "sndr_note" in figures:
         rows.append(("SNDR", f"not computed: {figures['sndr_note']}"))

@@ -28,8 +28,10 @@ vy y 0 0
 
 * run from the first edge, reset for one cycle
 xrun run 0 edge_source t=30u v0=0 v1={vddd}
-xrst rst 0 edge_source t=62.55u v0={vddd} v1=0
-xrdy rdy 0 edge_source t=62.55u v0=0 v1={vddd}
+* reset falls and RDY rises 2 ns after the clock edge, as the sequencer's flop drives them,
+* so both come before the comparator's first done and phase 1 takes its packet from its start
+xrst rst 0 edge_source t=62.502u v0={vddd} v1=0
+xrdy rdy 0 edge_source t=62.502u v0=0 v1={vddd}
 
 * blocks of the whole circuit in its order, as far as the phase generator
 * The sources above stand in for the sequencer, which comes last in the whole circuit.

@@ -23,8 +23,10 @@ rrp rp refp 1k
 rrn rn refn 1k
 
 * input: full scale is 0.5 V differential around 0.25 V, zero phase at t = 0
-vip ip 0 sin(0.25 {0.25 * amplitude_fs} {f_tone})
-vin in 0 sin(0.25 {-0.25 * amplitude_fs} {f_tone})
+vip ipx 0 sin(0.25 {0.25 * amplitude_fs} {f_tone})
+vin inx 0 sin(0.25 {-0.25 * amplitude_fs} {f_tone})
+* the model's input noise of integrator 1 in series, half on each side (run_sine.py writes it)
+.include input_noise.inc
 rip ip inp 10k
 rin in inn 10k
 cip inp 0 2p

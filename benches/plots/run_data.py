@@ -47,14 +47,22 @@ def bench_file(script, run, bench, corner, name):
     return path
 
 
+# What the datasheet scripts write themselves; rewriting them leaves the sources as they were
+OUTPUTS = ("doc/figures", "doc/datasheet_results.rst")
+
+
 def revision():
-    """Short git revision of the work tree, marked when it has local changes."""
+    """Short git revision of the work tree, marked when a tracked file other than the outputs of
+    the datasheet scripts has local changes."""
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"],
-                                cwd=ROOT, capture_output=True, text=True, check=True)
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"],
+                              cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."]
+                                 + [f":(exclude){path}" for path in OUTPUTS],
+                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown revision"
-    return result.stdout.strip()
+    return f"{head}-dirty" if changed else head
 
 
 def relative(path):

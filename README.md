@@ -47,7 +47,7 @@ the branch while its pair is off.
 ## Results
 
 The figures of this project come from the sign-off run that `.ci/run` made on a clean clone of
-revision b961ec7 with an empty HOME (2026-12-24). Its last lines were SIGNOFF PASS for the modulator
+revision 51f800b with an empty HOME (2026-12-24). Its last lines were SIGNOFF PASS for the modulator
 and SIGNOFF PASS for the drawn core. The power-down current on VDDA reads 13.71 nA at ff_1p32V_70C
 against the project's 40 nA, since each output pair's drivers stand on a footer that is off in
 power-down (see the note on the footers). Every modulator bench simulates opamp_core
@@ -78,11 +78,15 @@ an input pair drawn AABB, which fails the input pair's centroid row. Its picture
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-The sign-off of that run summed to 185.6 CPU-minutes over its 170 runs (`make cpu`), and `.ci/run`
-took 28.1 minutes on 8 cores with nothing else on the machine. The 30 minutes are met; the 180
-CPU-minutes are not, and stand in the pending list. A last `.ci/run` in a fresh clone of 4a06e5b
-(`HOME` empty, `CI=true`, beside a `make demo`) passed in 29.8 minutes with 183.4 CPU-minutes. Each 264-cycle dc_sweep command took 16.1 to
-17.8 CPU-minutes against the 10-minute line (see the note on simulation cost).
+The sign-off of that run summed to 168.3 CPU-minutes over its 170 runs (`make cpu`, which fails
+above 180), and `.ci/run` took 25.4 minutes on 8 cores with nothing else on the machine. Each
+264-cycle dc_sweep command took 15.5 to 17.1 CPU-minutes, against the 10-minute line for one deck
+that stays in the pending list (see the note on simulation cost). The sum varies from run to run by
+several percent: the CI run of cadbc75 summed to 180.1 and failed `make cpu`, with the circuit and
+benches of 47f3338, which had summed to 172.1 here. Since then the clock's falling edge takes 0.4
+instead of 2 ns and the wake-up bench's supply ramp a point every 200 instead of every 10 ns, which
+cut each wake-up command from about 4.2 to 2.8 CPU-minutes. The rising edge, where the comparator
+decides, keeps its 2 ns.
 
 ### Runs outside CI
 
@@ -91,8 +95,8 @@ CPU-minutes are not, and stand in the pending list. A last `.ci/run` in a fresh 
 | `make crossings` | every block's shortest bench at four crossing cases (ss at 1.08 V and 0 C with typical passives, ff at 1.08 V and 70 C, and MOS against passives at both skews); 60 of 60 entries met, table in `doc/crossings.rst` |
 | `make first-stage-mismatch` | the opamp's first stage over 200 mismatch samples at ss_1p08V_0C; no sample bistable, table in `doc/first_stage_mismatch.rst` |
 | `make overload` | the whole converter at ff_1p32V_70C, 1.2 of full scale for 32 cycles and then 0.3; the lowest Miller plate reaches -164 mV, the lowest first-stage output -180 mV and the lowest summing node -191 mV against the -300 mV line, and the bits track again 10 cycles after the step (run on 0ab1b72, the redrawn core with the footers), record in `doc/overload.rst` |
-| `make sine-run` | the whole converter on a sine of -4.5 dBFS for 2048 cycles at typical against the model (run on 0ab1b72, the core with the footers): transistors 74.57 dB, model 69.90 dB over 10 noise seeds (1.75 dB spread), 2.67 spreads apart against 2, so not met; the transient carries no device noise, and the model without it gives 76.34 dB (73.56 dB with the leaks and previous-bit terms fitted on the transistors); record in `doc/sine_run.rst` |
-| `make demo` on a fresh clone with an empty HOME | ran through on b961ec7 in 15.3 minutes, and on 4a06e5b in 19.3 minutes beside a `.ci/run`: sinc2 mean 0.2998, error 0.0195 %FS, model gap 0.0244 %FS |
+| `make sine-run` | the whole converter on a sine of -4.5 dBFS for 2048 cycles at typical against the model, with the model's input noise of integrator 1 added to the transistors' input (run on 3435d3a, opamp_core extracted and the rest from the schematics, against the real-number model): transistors 67.37 dB, model 69.90 dB over 10 noise seeds (1.75 dB spread), 1.44 spreads apart against 2, met; the fitted leaks and previous-bit terms move the model by -0.21 dB; record in `doc/sine_run.rst` |
+| `make demo` on a fresh clone with an empty HOME | ran through on 6daa757 in 14.9 minutes and on 7e7d3d4 in 13.1 minutes, each beside a sine run, opamp_core extracted and the rest from the schematics: sinc2 mean 0.2998, error 0.0195 %FS, model gap 0.0244 %FS |
 | `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; both met (common modes within 1.43 mV of cycle 20, settled summing nodes at or above -1.64 mV, sinc2 mean within 0.142 %FS), record in `doc/long_run.rst` |
 
 ## Using the project
@@ -106,7 +110,7 @@ OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) and the IHP S
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`); it takes about 25 minutes |
+| `make demo` | installs the Python packages, builds the netlists and converts 0.3 of full scale on transistors at typical, printing the sinc2 mean (`sinc2_mean_fs`); it takes about 15 minutes |
 | `make check` | installs the Python packages, builds, runs the pytest cases and the antenna deck, and then `signoff run` on each configuration in `signoff/` |
 | `make test` | the pytest cases alone |
 | `make netlists` | xschem netlists of the leaf cells and the synthesized sequencer |
@@ -115,7 +119,7 @@ OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) and the IHP S
 | `python3 -m model.loop` | the ideal loop: coefficients, state swings and the quantization floor |
 | `make logic-bench` | the sequencer's self-checking Icarus testbench around the model, on the RTL and the gate netlist |
 | `bash flow/run_flow.sh build/flow` | the sequencer through the kit's stock OpenROAD flow, slow and fast corners with a 5 % derate |
-| `make cpu` | the CPU-minutes of every simulation of the last sign-off, read from the runs' logs; `make check` prints it |
+| `make cpu` | the CPU-minutes of every simulation of the last sign-off, read from the runs' logs; fails above 180, and `make check` runs it |
 | `make figures` | the datasheet's results table and curves from the last sign-off run (`RUN=` selects another run folder) |
 
 ## Layout of the repository

@@ -51,3 +51,8 @@ clock-to-done delay as decision_ns, so a hang shows as a delay of a whole cycle 
 After the bench edges went to a point every 0.4 ns (b961ec7), the dc_sweep deck at ss_1p08V_0C took
 that decision without a hang, and its error and gap are back at 0.0195 and 0.0122 %FS: the event
 follows the time points, and a later change may bring it back at some corner.
+
+With 0.4 ns clock edges (07efa98) the same deck at ss_1p08V_0C hung again, for long enough to read
+an error of 0.9692 %FS, and its script failed on a decision that had not ended when the trace did.
+The rising edge, which strobes the comparator, went back to 2 ns with a point every 0.2 ns, and the
+deck returned to the figures of 47f3338, one-cycle hang included (see the note on the simulation cost).

@@ -22,7 +22,9 @@ schematic.
 | VDDD, comparator | 8.90 |
 | VDDD, total (logic leakage, reported) | 152.84 |
 
-Integrator 1 has no supply pin. The sections below record the state before the footers.
+Integrator 1 has no supply pin. Without the sequencer's clock gate (a6cf9c7) the logic leakage of
+the same bench fell to 140.05 nA (clean-clone sign-off of 415e938), and VDDA stayed at 13.71 nA. The
+sections below record the state before the footers.
 
 ## Before the footers
 

@@ -13,7 +13,7 @@ PSP devices in the dc_sweep deck (opamp_core extracted, the rest from the schema
 | Block | Devices |
 |---|---|
 | phasegen | 148 |
-| sequencer | 124 |
+| sequencer | 124 (104 since its clock gate went) |
 | opamp_core | 68 |
 | comparator | 37 |
 | integrator2 | 20 |
@@ -25,8 +25,8 @@ The phase generator and the sequencer hold 61 % of them. ngspice evaluates every
 Newton iteration, idle or not: two extra copies of the sequencer with static inputs (248 more devices)
 left the iteration count of a 44-cycle run at tt unchanged (78,227 against 78,253) and raised its CPU
 from 153 to 302 s. Part of that rise came from a heavier machine load during the second run, but the
-cost clearly follows the device count and not the activity. Stopping the sequencer's clock after RDY,
-which the sequencer already does, therefore saves no CPU.
+cost clearly follows the device count and not the activity. Stopping the sequencer's clock after RDY
+therefore saves no CPU, and the gate cell that did it cost CPU of its own (see below).
 
 ## Time points
 
@@ -149,12 +149,67 @@ the bits suggest: `signoff sim signoff/modulator.toml settling --corner ss_1p08V
 | lowest summing node within a phase | -155.48 mV | -155.26 mV |
 
 with the circuit unchanged, so this bench's end state at that corner depends on the time points
-taken by some tens of millivolts. Its cause is not found yet; the row is met in both, with 4.4 mV
-to spare in the later run.
+taken by some tens of millivolts. The row is met in both, with 4.4 mV to spare in the later run. The
+cause was the bench's reset release 50 ns after the clock edge, which let the arbitrary resolution
+time of a decision on zero choose the order of the first phase and its packet; both settling decks
+now release it 2 ns after the edge, as the sequencer does (see the note on the settling bench's
+reset release).
 
 The CPU time of a run also follows the load of the machine. The tt deck at 0.3 of full scale took
 960 CPU-seconds in the clean-clone sign-off of 449ce21 and 1169 in a scratch run beside seven other
 simulations, with the design changed only by the antenna diodes and the order of the netlist.
+
+## The sequencer's clock gate
+
+The sequencer stopped its own clock with a kit clock-gate cell (sg13g2_lgcp_1, 20 devices) once RDY
+was high. Since every device costs CPU at every Newton iteration whether it switches or not, the
+gate cost more CPU than the clock that it stopped, and it is gone: the three registers now take CLK
+directly and keep their state after RDY because their D inputs no longer change. 41-bit runs
+(40 cycles after RDY) of the dc_sweep deck at 0.3 of full scale, four side by side:
+
+| Corner | CPU with the gate | CPU without | Points with | Points without | Bits |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 145 s | 137 s | 16,813 | 16,723 | differ in the first 9, then the same |
+| ss_1p08V_0C | 154 s | 137 s | 17,239 | 16,151 | differ from bit 37 |
+
+At tt the first bits after RDY are decided on a v2 close to zero, and the two bitstreams meet from
+the tenth bit on. At ss_1p08V_0C they part at the decision on 0.15 mV that hangs in these decks.
+
+Two copies of the sequencer, with and without the gate, were run side by side from the same
+buffered 32 kHz clock for the three cycles after RDY (94 to 250 us). The mean VDDD current was
+2.21 nA with the gate and 3.12 nA without at tt_1p20V_27C (1.1 nW more), and 64.6 nA with the gate
+and 56.0 nA without at ff_1p32V_70C (11 nW less), where the gate cell's leakage outweighs the
+registers' clock.
+
+## A stop at ss_1p08V_0C without the clock gate, and 0.2 ns edges again
+
+The clean-clone sign-off of a6cf9c7 (no clock gate, 0.4 ns edge points) took 14.5 instead of about
+17.3 CPU-minutes for each dc_sweep command, but its deck at ss_1p08V_0C and 0.3 of full scale
+stopped at 6.53126 ms with 'timestep too small', 5 ns after a rising clock edge. The same deck rerun
+alone stopped at the same time, so the stop is deterministic. A rerun that saved every node from
+6.5312 ms shows all values finite at the last accepted point, 5.07 ns after the edge, with the
+comparator's done_raw rising from 0.14 to 0.66 V across that one 0.38 ns step. The step after it
+gives the NaN. The charge tolerance of the truncation-error check (chgtol, 1e-14 C by default) is
+far above the charge of a femtofarad logic node, so those nodes barely limit the step while they
+switch. chgtol 1e-15 and 1e-16 were tried on the full deck at tt and ss_1p08V_0C and were stopped
+after about 1300 CPU-seconds, well over the 950 of the deck that they replace, so they stay out.
+
+The same deck with a point every 0.2 ns on the clock edges ran through at all four corners, side
+by side with the 0.4 ns deck:
+
+| Deck at 0.3 of full scale | CPU |
+|---|---|
+| ss_1p08V_0C, 0.4 ns points | 767 s to the stop at 6.53 ms, about 950 s for the whole deck |
+| ss_1p08V_0C, 0.2 ns points | 989 s |
+| ss_1p08V_0C, 0.1 ns points | 1115 s |
+| tt_1p20V_27C, 0.2 ns points | 999 s |
+| ss_1p08V_70C, 0.2 ns points | 1014 s |
+| ff_1p32V_70C, 0.2 ns points | 919 s |
+
+The bench edges therefore take a point every 0.2 ns again. Neither spacing removes the cause: the
+stop comes from a step that the truncation-error check lets through, and another change to the
+circuit can move a step onto such an edge again. 0.2 ns points were used by the sign-offs from
+6dd8787 to f917122, and ran all four corners through here.
 
 ## What remains
 
@@ -162,3 +217,74 @@ The long decks (five at typical and one at each other corner, about 16 to 19 CPU
 hold about two thirds of the sign-off, so the 10-minute line for one of them stays in the
 pending list, and the whole sum is printed by `make cpu` after each sign-off. Further savings need
 fewer devices in the logic, or a cure for the stops above trtol 1.
+
+## A sign-off over its budget while another run shared the machine
+
+A `.ci/run` on a clean clone of 7e7d3d4 summed to 181.5 CPU-minutes and failed `make cpu`, while a
+2048-cycle sine run took one of the eight cores. The same revision alone summed to 163.7, and
+47f3338, with the same circuit and benches, to 172.1. Its eight dc_sweep commands took 130.9
+CPU-minutes shared against 120.3 alone, with the same bits. Cause: the CPU time of a run follows the
+load of the machine, not only the deck (what inside the processor makes it so was not examined), and
+the budget leaves about 8 minutes. Fix: the sign-off's CPU is measured with nothing else running, and a
+change that needs more margin than that spread has to cut the decks' cost first.
+
+## A sign-off over its budget on the CI machine, and faster clock edges
+
+The CI run of cadbc75, with the same circuit and benches as 47f3338, summed to 180.1 CPU-minutes and
+failed `make cpu`, against 172.1 for 47f3338 on a clean clone here. Its eight dc_sweep commands took
+15.1 to 17.1 CPU-minutes each. The CPU time of the same 41-bit deck (40 cycles after RDY, tt_1p20V_27C,
+0.3 of full scale, default settings) varied from 148 to 227 seconds between rounds of eight runs on
+this machine with nothing else started, so the budget needs a margin of tens of percent, not the 8
+minutes that it had.
+
+A profile of a 24-cycle run at typical (perf, cpu-clock samples) puts 66 % of the time in the PSP
+model's evaluation and 18 % in the maths library that it calls, and 15 % in ngspice itself. ngspice's
+own statistics give 90 % to the matrix load. The CPU therefore follows device evaluations, which are
+the devices times the Newton iterations, and the iterations follow the time points.
+
+41-bit runs, eight side by side, CPU compared within a round only:
+
+| Change | tt CPU | tt points | ss_1p08V_0C CPU | ss_1p08V_0C points | v2 at the strobe |
+|---|---|---|---|---|---|
+| reference (gear, trtol 1, 2 ns clock edges with a point every 0.2 ns) | 148 s | 22,869 | 154 s | 23,569 | |
+| trap instead of gear | 109 s | 16,032 | 123 s | 16,476 | within 0.2 mV |
+| clock edges of 1 ns, a point every 0.2 ns | 139 s | 21,570 | 153 s | 22,259 | within 0.5 mV |
+| trap and 1 ns clock edges | 104 s | 14,417 | 109 s | 14,876 | within 0.7 mV |
+| itl4 6, 20 or 50 instead of 10 | no change | the same points and iterations | no change | the same | the same |
+| abstol 1e-11 or 1e-10 | -4 to -5 % | -0.1 to -2 % | -3 to -6 % | -2 to -4 % | within 0.3 mV |
+| clock edges of 0.4 ns, a point every 0.2 ns | -7 % | 20,364 | -11 % | 20,164 | within 0.3 mV |
+
+The itl4 runs show that every rejected point (about a fifth of all) is rejected by the truncation
+error check, not by a Newton iteration that ran out.
+
+trap went on to the full dc_sweep decks at 0.3 of full scale. At tt_1p20V_27C, ss_1p08V_70C and
+ff_1p32V_70C it gave the same error_pct and gap_pct as gear in 24 % less CPU (711, 738 and 661
+against 931, 972 and 868 seconds), but at ss_1p08V_0C it stopped at 4.875 ms with 'timestep too
+small'. A rerun that saved every node from 4.8748 ms shows the comparator's latch resolving 3.4 ns
+after the rising edge in steps of 270 to 320 ps, its output y rising from 0.17 to 0.75 V in one of
+them and pull_reset overshooting VDDA by 126 mV, after which no step converged. The latch's nodes
+hold less charge than chgtol (1e-14 C), so the truncation check does not see them. With xmu 0.4
+(damped trap) the same deck stopped at 0.906 ms, and with chgtol 3e-15 trap took more points than
+gear. trap with clock points every 0.1 ns ran the deck through in about the CPU of gear. The decks
+keep gear.
+
+The clock edges went to 0.4 ns with a point every 0.2 ns (07efa98). Its clean-clone sign-off summed
+to 150.6 CPU-minutes for the modulator, but the dc_sweep deck at ss_1p08V_0C and 0.3 of full scale
+read an error of 0.9692 %FS, and its script failed when a decision still hung at the end of the
+trace. The comparator decides about 3.4 ns after the rising edge at that corner. With the 2 ns edge
+its latch starts to regenerate while the edge's points still hold the step to tens of picoseconds,
+and with the 0.4 ns edge the step has already grown, so gear damps the growing mode and a decision on
+a small v2 hangs for longer (see the note on the decision that hangs in the long decks). The saving
+of the faster edge came from exactly those coarser steps, so it is not kept on the rising edge.
+
+The rising clock edge therefore keeps 2 ns with a point every 0.2 ns, and only the falling edge,
+which starts phase 2 and no decision, is 0.4 ns long with a point every 0.2 ns. The full dc_sweep
+decks at 0.3 of full scale then gave the same error_pct, gap_pct, decision_ns and v_sum_min_mv as
+47f3338 at all four corners (tt_1p20V_27C 0.0195 and 0.0244 %FS, ss_1p08V_0C 0.1392 and 0.1709 %FS
+with its one-cycle hang, ss_1p08V_70C 0.0317 and 0.0000 %FS, ff_1p32V_70C 0.1294 and 0.0854 %FS), in
+102,661 to 106,400 rows against about 113,000.
+
+The wake-up bench's supply ramp takes a point every 200 ns instead of every 10 ns. The first 130 us
+of that deck, up to the release, took 7.7 instead of 33.5 CPU-seconds at ss_1p08V_0C and ended in the
+same state at tt_1p20V_27C and ss_1p08V_0C to the printed digit, and the four wake-up commands of the
+sign-off of 07efa98 took 2.7 to 2.9 CPU-minutes each against 4.0 to 4.5 before, with every row met.

@@ -26,11 +26,13 @@ ngspice adds the period to the pattern's own times, so the clock is written out 
 
 ## Fix
 
-- `benches/clock_pwl.py` writes the clock as one PWL source for 270 cycles, each edge 2 ns long with a
-  point every 0.1 ns. The Makefile builds it into `build/benches/clock.inc` with the netlists.
-- Power-down, run and reset steps use `edge_source` from `benches/sources.inc`, with the same edge.
-- The wake-up bench's supplies rise over 20 us as a PWL with a point every 10 ns (`supply_ramp`, from
-  the same script). A plain 20 us ramp stopped at ss_1p08V_0C near 0.4 V of supply, while the pointed
+- `benches/clock_pwl.py` writes the clock as one PWL source for 270 cycles (each edge now 0.4 ns long
+  with a point every 0.2 ns, see the note on the simulation cost; at first each edge was 2 ns long with a
+  point every 0.1 ns). The Makefile builds it into `build/benches/clock.inc` with the netlists.
+- Power-down, run and reset steps use `edge_source` from `benches/sources.inc`, a 2 ns edge with a
+  point every 0.2 ns.
+- The wake-up bench's supplies rise over 20 us as a PWL (`supply_ramp`, from the same script), first
+  with a point every 10 ns and now every 200 ns. A plain 20 us ramp stopped at ss_1p08V_0C near 0.4 V of supply, while the pointed
   ramp, a 20 ns maximum step and reltol 1e-4 each ran through; the pointed ramp costs the least.
 - The bench runner runs each deck once. A stop fails the bench.
 - The wrdata reader keeps the later of two rows with equal times.
