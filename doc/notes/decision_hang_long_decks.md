@@ -56,3 +56,6 @@ With 0.4 ns clock edges (07efa98) the same deck at ss_1p08V_0C hung again, for l
 an error of 0.9692 %FS, and its script failed on a decision that had not ended when the trace did.
 The rising edge, which strobes the comparator, went back to 2 ns with a point every 0.2 ns, and the
 deck returned to the figures of 47f3338, one-cycle hang included (see the note on the simulation cost).
+
+The revisions 07efa98 and 47f3338 named here were tries that did not land; git log does not hold
+them, and their changes reached the history in later commits.

@@ -107,3 +107,6 @@ passes DRC, LVS, the centroid and coupling rows and its planted faults. Its leas
 55.70 deg at ff_1p32V_70C against 55 deg, 0.3 deg below the 56.0 deg it had without footers. The
 coupling rows read 0.114 fF (first stage), 0.133 fF (plates of pair A) and 0.103 fF (plates of
 pair B) against 0.2 fF.
+
+The revisions 5845e93 and ae978ee named here were tries that did not land; git log does not hold
+them, and their changes reached the history in later commits.

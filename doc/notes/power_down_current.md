@@ -104,3 +104,6 @@ The current settles near 45.9 nA after about 20 cycles, so the 40 nA margin is m
 A driver that leaks less is a change inside opamp_core: for example an NMOS footer under each pair's
 drivers that is off in power-down, or a power-down state in which the drivers' drains are not at
 VDDA while the control nodes stay inside the headroom row.
+
+The revisions a6cf9c7 and 415e938 named here were tries that did not land; git log does not hold
+them, and their changes reached the history in later commits.

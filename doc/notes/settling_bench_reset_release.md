@@ -54,3 +54,6 @@ over the 20 mismatch samples at typical), where it ended 14 to 49 mV short befor
 `signoff sim signoff/modulator.toml settling --corner ss_1p08V_0C` on the changed deck gives
 4.4132 and 2.0125 us and a floor of 7.52 mV, all met. The rows now read the order that the circuit
 has; the sign-off that follows this change gives the figures of the datasheet.
+
+The revision 6daa757 named here was a try that did not land; git log does not hold it, and its
+changes reached the history in later commits.

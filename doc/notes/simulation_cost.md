@@ -288,3 +288,6 @@ The wake-up bench's supply ramp takes a point every 200 ns instead of every 10 n
 of that deck, up to the release, took 7.7 instead of 33.5 CPU-seconds at ss_1p08V_0C and ended in the
 same state at tt_1p20V_27C and ss_1p08V_0C to the printed digit, and the four wake-up commands of the
 sign-off of 07efa98 took 2.7 to 2.9 CPU-minutes each against 4.0 to 4.5 before, with every row met.
+
+The revisions 07efa98, a6cf9c7, 415e938, 47f3338, cadbc75 and 7e7d3d4 named here were tries that did
+not land; git log does not hold them, and their changes reached the history in later commits.

@@ -24,3 +24,6 @@ integrator 2 stays out, since first-order shaping keeps it far below the first i
 band. The run on 3435d3a gave 67.37 dB against the model's 69.90 dB (1.75 dB spread over 10
 seeds), 1.44 spreads apart, which meets the line. The transistor record holds one draw of the
 noise, so its SNDR scatters as one model seed does.
+
+The revision 3435d3a named here was a try that did not land; git log does not hold it, and its
+changes reached the history in later commits.
