@@ -1,6 +1,8 @@
 Whole modulator converting a DC level for 256 cycles
 
-.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
+* trap takes about a quarter fewer time points than gear on the logic edges, with the same bits
+* at tt_1p20V_27C, ss_1p08V_70C and ff_1p32V_70C (see the note on the simulation cost)
+.option method=trap reltol=1e-3 trtol=1 rshunt=1e12
 .include $ROOT/blocks/modulator/modulator.spice
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/benches/clock.inc
