@@ -295,7 +295,7 @@ it in its footer.
 What is not met yet
 -------------------
 
-Every row of the specification is met in the last sign-off run (clean clone of 51f800b), whose last
+Every row of the specification is met in the last sign-off run (clean clone of 679f806), whose last
 lines are SIGNOFF PASS for the modulator and for the drawn core. The items that remain open stand in
 ``signoff/pending``, and ``make pending`` prints them. In plain words:
 
@@ -303,7 +303,8 @@ lines are SIGNOFF PASS for the modulator and for the drawn core. The items that 
   stretch row. Stretch rows gate nothing. The in-band circuit noise that the model draws is about
   50 to 57 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
   budget).
-- Each 264-cycle whole-circuit deck takes 15 to 17 CPU-minutes against a line of 10. The whole
-  sign-off summed to 168.3 CPU-minutes, within its budget of 180, and a whole CI run took 25.4
-  minutes on 8 cores. The sum varies from run to run by several percent, and one CI run of the
-  circuit of 47f3338 summed to 180.1, over the budget.
+- Each 264-cycle whole-circuit deck takes 11 to 13 CPU-minutes against a line of 10. The whole
+  sign-off summed to 136.4 CPU-minutes, within its budget of 180, and a whole CI run took 20.5
+  minutes on 8 cores. The sum follows the speed of the machine: before the long decks took the
+  trapezoidal rule, the same circuit summed to 168.3 on one day and to 210.4, over the budget, on a
+  day when the machine ran 25 to 35 % slower.

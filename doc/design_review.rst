@@ -297,12 +297,16 @@ of a later reading of the plan.
        clock-gate cell, which cost more CPU than the clock that it stopped, is gone. On a clean
        clone of 47f3338 the sum was 172.1 CPU-minutes, but a CI run of the same circuit summed to
        180.1 and failed. The clock's falling edge now takes 0.4 ns and the wake-up ramp a point
-       every 200 ns, and on a clean clone of 51f800b the sum was 168.3 CPU-minutes and .ci/run
-       took 25.4 minutes. Four settings stay out because of the deck at ss_1p08V_0C: a 0.4 ns
-       rising edge let a decision hang until the end of the deck, trtol 2 let one hang for three
-       cycles, and trap and 0.4 ns edge points each stopped it on a step that no Newton iteration
-       recovered (see the notes on the simulation cost and on the decision that hangs in the long
-       decks).
+       every 200 ns; the sum was 168.3 CPU-minutes on one day and 210.4 on a day when the machine
+       ran 25 to 35 % slower (e895cd4). The dc_sweep decks then took the trapezoidal rule, with
+       29 % fewer time points, the same error and model gap at three corners and no hang at
+       ss_1p08V_0C; on a clean clone of 679f806 the sum was 136.4 CPU-minutes and .ci/run took
+       20.5 minutes. The wake-up decks keep gear, since trap rings the bias monitor's current.
+       Three settings stay out because of the deck at ss_1p08V_0C: a 0.4 ns rising edge let a
+       decision hang until the end of the deck, trtol 2 let one hang for three cycles, and 0.4 ns
+       edge points stopped it on a step that no Newton iteration recovered; trap stopped it too
+       on the circuit with 2 ns falling edges (see the notes on the simulation cost and on the
+       decision that hangs in the long decks).
      - ``make cpu`` in ``.ci/run``, failing above 180 CPU-minutes; the 10-minute line for one
        long deck, ``cpu_budget``, is pending.
    * - V14

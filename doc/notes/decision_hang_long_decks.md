@@ -57,5 +57,10 @@ an error of 0.9692 %FS, and its script failed on a decision that had not ended w
 The rising edge, which strobes the comparator, went back to 2 ns with a point every 0.2 ns, and the
 deck returned to the figures of 47f3338, one-cycle hang included (see the note on the simulation cost).
 
+With the trapezoidal rule in the dc_sweep decks (679f806), the deck at ss_1p08V_0C took the same
+decision in 5.8 ns without a hang, and its error and gap read 0.0195 and 0.0122 %FS again. Trap does
+not damp the latch's growing mode as gear does; the decks that keep gear (wake-up, settling, long
+run) can still hang on such a decision (see the note on the simulation cost).
+
 The revisions 07efa98 and 47f3338 named here were tries that did not land; git log does not hold
 them, and their changes reached the history in later commits.

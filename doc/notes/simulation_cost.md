@@ -213,8 +213,8 @@ circuit can move a step onto such an edge again. 0.2 ns points were used by the 
 
 ## What remains
 
-The long decks (five at typical and one at each other corner, about 16 to 19 CPU-minutes each)
-hold about two thirds of the sign-off, so the 10-minute line for one of them stays in the
+The long decks (five at typical and one at each other corner, about 16 to 19 CPU-minutes each
+at the time of this section, 11 to 13 with trap, see below) hold about two thirds of the sign-off, so the 10-minute line for one of them stays in the
 pending list, and the whole sum is printed by `make cpu` after each sign-off. Further savings need
 fewer devices in the logic, or a cure for the stops above trtol 1.
 
@@ -289,5 +289,82 @@ of that deck, up to the release, took 7.7 instead of 33.5 CPU-seconds at ss_1p08
 same state at tt_1p20V_27C and ss_1p08V_0C to the printed digit, and the four wake-up commands of the
 sign-off of 07efa98 took 2.7 to 2.9 CPU-minutes each against 4.0 to 4.5 before, with every row met.
 
-The revisions 07efa98, a6cf9c7, 415e938, 47f3338, cadbc75 and 7e7d3d4 named here were tries that did
-not land; git log does not hold them, and their changes reached the history in later commits.
+## A sign-off over its budget on a slower day, and trap in the long decks
+
+The clean-clone sign-off of e895cd4, the circuit and benches of 51f800b, summed to 210.4
+CPU-minutes and failed `make cpu`, with nothing else running and both configurations ending in
+SIGNOFF PASS; `.ci/run` took 31.0 minutes. 51f800b had summed to 168.3. Its eight dc_sweep commands
+took 19.5 to 21.3 CPU-minutes each (162.5 in all), the model's 14 sweeps 16.5 and the four wake-up
+commands 13.8. The 41-bit deck at typical took about 200 CPU-seconds against 148 in earlier rounds.
+Cause: the machine ran 25 to 35 % slower that day, and the decks left no margin for such a spread.
+Fix: fewer time points for each cycle in the long decks, below.
+
+Where the points of a cycle go, in the tt deck at 0.3 of full scale (gear, 406 points a cycle):
+
+| Part of the cycle | Points |
+|---|---|
+| rising edge, 0 to 2.1 ns | 71 |
+| 2.1 to 5 ns after it, where the comparator decides | 85 |
+| 5 to 300 ns, the logic after the decision | 28 |
+| quiet rest of phase 1 | 36 |
+| falling edge and 0.5 to 5 ns after it | 101 |
+| rest of phase 2 | about 65 |
+
+The quiet parts take few points, so a larger maximum step saves little: 2 us instead of 1 us gave
+17,312 instead of 17,431 rows in a 41-bit run. The points lie on the edges and in the few
+nanoseconds after them, where gear's truncation-error check holds the step.
+
+41-bit runs, eight side by side with one other simulation on the machine:
+
+| Deck | tt CPU | tt rows | ss_1p08V_0C CPU | ss_1p08V_0C rows | bits against gear |
+|---|---|---|---|---|---|
+| gear, 1 us maximum step (the decks as they were) | 216 s | 17,402 | 231 s | 17,431 | |
+| trap, 1 us | 173 s | 12,441 | 194 s | 12,531 | tt the same; ss_1p08V_0C from bit 40 |
+| gear, 2 us | 222 s | | 241 s | | ss_1p08V_0C from bit 37 |
+| trap, 2 us | 170 s | | 178 s | | |
+
+Bit 40 at ss_1p08V_0C is the decision on 0.15 mV that hangs in the gear deck (see the note on the
+decision that hangs in the long decks). The full 264-cycle decks at 0.3 of full scale with trap, in
+one round of seven beside another simulation, took 15.3 (tt_1p20V_27C), 16.7 (ss_1p08V_0C), 16.8
+(ss_1p08V_70C) and 14.3 (ff_1p32V_70C) minutes, against 23.2 minutes and 106,400 rows for the gear
+deck at ss_1p08V_0C in the same round, which is 28 % less CPU and 29 % fewer rows (73,360 to 75,526
+rows with trap). Against the gear decks of the CI run of e895cd4:
+
+| Corner | error_pct gear / trap | gap_pct gear / trap | decision_ns gear / trap | v_sum_min_mv gear / trap | bits |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.0195 / 0.0195 | 0.0244 / 0.0244 | 1.312 / 1.300 | 1.79 / 1.69 | 12 of 256 differ, from bit 223 |
+| ss_1p08V_0C | 0.1392 / 0.0195 | 0.1709 / 0.0122 | 31259 / 5.815 | 1.53 / 1.46 | differ from bit 40 |
+| ss_1p08V_70C | 0.0317 / 0.0317 | 0.0000 / 0.0000 | 3.184 / 3.364 | 1.37 / 1.31 | 4 of 256 differ, from bit 145 |
+| ff_1p32V_70C | 0.1294 / 0.1294 | 0.0854 / 0.0854 | 0.648 / 0.651 | -0.92 / -1.01 | the same |
+
+At ss_1p08V_0C trap takes the decision on 0.15 mV in 5.8 ns, where gear, which damps the growing
+mode of the latch, let it hang for a cycle; the error and gap go back to the 0.0195 and 0.0122 %FS
+of the decks without a hang. Elsewhere the bits part late, on decisions of a small v2; error_pct
+and gap_pct are the same, decision_ns agrees within 0.18 ns and v_sum_min_mv within 0.1 mV. Six extra clock points 2.5 to
+5 ns after each rising edge gave the same figures in more rows (82,094), and chgtol 5e-15 with trap
+was slower than trap alone; neither is kept.
+
+An earlier circuit, with 2 ns falling edges, stopped with trap at ss_1p08V_0C at 4.875 ms (above).
+The present circuit ran that deck through, and the CI run below ran all eight through, but the
+cause, a latch node whose charge lies below chgtol, is not removed: a later change can bring such a
+stop back, and the deck then fails its run.
+
+The wake-up decks keep gear. With trap they ran through (3.0 and 2.9 CPU-minutes at ss_1p08V_0C and
+tt_1p20V_27C) with the common-mode errors within 0.1 mV of gear, but the bias monitor's current rang
+after the supply ramp: bias_error_pct read 0.56 and 0.97 % and bias_reference_drift_pct 0.149 and
+0.058 % against 0.2 %, where gear reads about 0. The ringing is trap's own, not the circuit's, and
+would eat the margin of a row. The other gear decks (settling, power, overload, long run, sine run)
+are either short or outside CI, and stay as they were.
+
+The clean-clone sign-off of 679f806, with trap in the dc_sweep decks only, summed to 136.4
+CPU-minutes over its 170 runs, with nothing else running, and `.ci/run` took 20.5 minutes. Both
+configurations ended in SIGNOFF PASS. Its eight dc_sweep commands took 11.25 to 12.56 CPU-minutes
+each (95.45 in all), the model's sweeps 14.43, the wake-up commands 12.55 and the settling commands
+4.23. At 0.3 of full scale the decks read the figures of the table above (tt 0.0195 and 0.0244 %FS,
+ss_1p08V_0C 0.0195 and 0.0122 %FS with decision_ns 5.814, ss_1p08V_70C 0.0317 and 0.0000 %FS, ff
+0.1294 and 0.0854 %FS), and the worst level at typical is -0.7 of full scale at 0.1025 %FS, as
+with gear. The 10-minute line for one deck is still missed and stays in the pending list.
+
+The revisions 07efa98, a6cf9c7, 415e938, 47f3338, cadbc75, 7e7d3d4 and 51f800b named here were
+tries that did not land; git log does not hold them, and their changes reached the history in later
+commits.
