@@ -205,14 +205,14 @@ The numpy loop in ``model/loop.py`` stays as the ideal reference. With every par
 SystemVerilog model gives the same bits as the numpy loop (``tests/test_model.py``).
 
 The model is held against the transistors on a sine as well as on DC levels. ``make sine-run``
-(outside CI, on 3435d3a) converted a -4.5 dBFS sine for 2048 cycles at tt_1p20V_27C on the whole
+(outside CI, on 0765b7d) converted a -4.5 dBFS sine for 2048 cycles at tt_1p20V_27C on the whole
 circuit (opamp_core extracted, the rest from the schematics), with the model's input noise of
 integrator 1 from the block benches of the same run added at the input, since a transient has no
-device noise of its own. On one estimator the transistors gave 67.37 dB against the model's
-69.90 dB mean over 10 noise seeds (1.75 dB spread, lowest 67.29 dB), 1.44 spreads apart against the
+device noise of its own. On one estimator the transistors gave 70.36 dB against the model's
+69.90 dB mean over 10 noise seeds (1.75 dB spread, 67.29 to 73.32 dB), 0.27 spreads apart against the
 project's line of 2. The record of the transistors holds one draw of the noise. The leaks and
 previous-bit terms fitted on the transistor states move the model's SNDR on long records by
--0.21 dB, less than the spread of its seeds (see the page on the sine run).
+-0.08 dB, less than the spread of its seeds (see the page on the sine run).
 
 Sequencer logic
 ---------------

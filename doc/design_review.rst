@@ -318,7 +318,9 @@ of a later reading of the plan.
        spreads (3.24 and 2.67 spreads; 74.57 dB against 69.90 dB on 0ab1b72). The third (3435d3a)
        adds the model's per-cycle input noise of integrator 1, from the block benches of the same
        run, to the transistors' input, so both carry the same noise: 67.37 dB against 69.90 dB
-       (1.75 dB spread), 1.44 spreads apart, met. Carried into the model, the fitted leaks and
-       previous-bit terms move its SNDR on 65536-cycle records by -0.21 dB (68.51 to 68.30 dB),
-       less than the spread of its seeds, so the model keeps its own leaks.
+       (1.75 dB spread), 1.44 spreads apart, met. The fourth, on 0765b7d with the circuit of the
+       last sign-off, gave 70.36 dB against the same 69.90 dB, 0.27 spreads apart, met. Carried
+       into the model, the fitted leaks and previous-bit terms move its SNDR on 65536-cycle
+       records by -0.08 dB on 0765b7d (68.51 to 68.42 dB; -0.21 dB on 3435d3a), less than the
+       spread of its seeds, so the model keeps its own leaks.
      - ``doc/sine_run.rst``, row ``sine_run_agreement`` of ``benches/model/sine_run.toml``.

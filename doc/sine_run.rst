@@ -18,7 +18,7 @@ with y = +-1 the bit of the cycle and x the differential input held at its start
 
 You start the full run with ``make sine-run`` (2048 cycles unless ``SINE_CYCLES`` says otherwise), which rewrites this page (``SINE_DOC`` names another). A short count such as ``SINE_CYCLES=64`` proves the bench, the fit and the model runs in minutes, but resolves no noise in the band, so its page holds the fit alone and the target ends with an error.
 
-This run took 4.6 s of CPU for each simulated cycle, so 2048 cycles take about 2.7 hours of one core.
+This run took 3.5 s of CPU for each simulated cycle, so 2048 cycles take about 2.0 hours of one core.
 
 Results
 -------
@@ -31,7 +31,7 @@ Results
    * - Conversion cycles after ready
      - 2048
    * - SNDR, transistors
-     - 67.37 dB
+     - 70.36 dB
    * - SNDR, model, mean of 10 seeds
      - 69.90 dB
    * - SNDR, model, lowest to highest seed
@@ -39,15 +39,15 @@ Results
    * - SNDR, model, standard deviation over the seeds
      - 1.75 dB
    * - Transistors less model mean
-     - -2.52 dB
+     - +0.47 dB
    * - The same, in standard deviations of the model (at most 2)
-     - 1.44
+     - 0.27
    * - SNDR, model with the fitted terms, mean of the seeds
-     - 69.94 dB
+     - 69.52 dB
    * - SNDR, model without device noise
      - 76.34 dB
    * - SNDR, model without device noise, with the fitted terms
-     - 73.78 dB
+     - 73.56 dB
 
 Charge equations
 ----------------
@@ -59,10 +59,10 @@ Charge equations
      - Fitted on the transistors
      - Model
    * - Leak per cycle, integrator 1
-     - 1.218e-03
+     - 1.217e-03
      - 9.629e-04
    * - Leak per cycle, integrator 2
-     - 4.548e-03
+     - 4.563e-03
      - 1.924e-03
    * - Input coefficient b1
      - 0.4984
@@ -71,10 +71,10 @@ Charge equations
      - -249.23 mV
      - -250.00 mV
    * - Previous-bit term e1
-     - 35.4 uV
+     - 35.6 uV
      - 0
    * - Offset d1
-     - 39.2 uV
+     - 40.3 uV
      - 0
    * - Coefficient of v1 in v2, b2
      - 0.4982
@@ -83,19 +83,19 @@ Charge equations
      - -124.22 mV
      - -125.00 mV
    * - Previous-bit term e2
-     - 43.2 uV
+     - 43.0 uV
      - 0
    * - Offset d2
-     - -122.3 uV
+     - -120.5 uV
      - 0
    * - Residual of the fit, integrator 1 / 2
-     - 18.5 / 32.1 uV
+     - 17.8 / 29.7 uV
      - 
    * - Decisions that follow the sign of v2
      - 100.00 %
      - 100 %
 
-The model's figures come from gains of 54.28 and 54.28 dB and settling residuals of 1.72e-24 and 4.42e-36. With the fitted terms carried into the model (extra leaks 2.56e-04 and 2.63e-03, previous-bit terms 35.5 and 43.5 uV), its SNDR on long records moves from 68.51 to 68.30 dB (-0.21 dB).
+The model's figures come from gains of 54.28 and 54.28 dB and settling residuals of 2.66e-24 and 5.65e-33. With the fitted terms carried into the model (extra leaks 2.54e-04 and 2.64e-03, previous-bit terms 35.7 and 43.3 uV), its SNDR on long records moves from 68.51 to 68.42 dB (-0.08 dB).
 
 Run
 ---
@@ -103,11 +103,11 @@ Run
 .. list-table::
 
    * - CPU time of ngspice
-     - 9550 s
+     - 7142 s
    * - Finished
-     - 2026-12-24 09:20 UTC
+     - 2026-12-25 05:08 UTC
    * - Revision
-     - 3435d3abcff9
+     - 0765b7d74d43
    * - Circuit
      - opamp_core extracted, rest schematic
    * - Run folder

@@ -96,7 +96,7 @@ machine ran 25 to 35 % slower (clean clone of e895cd4).
 | `make crossings` | every block's shortest bench at four crossing cases (ss at 1.08 V and 0 C with typical passives, ff at 1.08 V and 70 C, and MOS against passives at both skews); 60 of 60 entries met, table in `doc/crossings.rst` |
 | `make first-stage-mismatch` | the opamp's first stage over 200 mismatch samples at ss_1p08V_0C; no sample bistable, table in `doc/first_stage_mismatch.rst` |
 | `make overload` | the whole converter at ff_1p32V_70C, 1.2 of full scale for 32 cycles and then 0.3; the lowest Miller plate reaches -164 mV, the lowest first-stage output -180 mV and the lowest summing node -191 mV against the -300 mV line, and the bits track again 10 cycles after the step (run on 0ab1b72, the redrawn core with the footers), record in `doc/overload.rst` |
-| `make sine-run` | the whole converter on a sine of -4.5 dBFS for 2048 cycles at typical against the model, with the model's input noise of integrator 1 added to the transistors' input (run on 3435d3a, opamp_core extracted and the rest from the schematics, against the real-number model): transistors 67.37 dB, model 69.90 dB over 10 noise seeds (1.75 dB spread), 1.44 spreads apart against 2, met; the fitted leaks and previous-bit terms move the model by -0.21 dB; record in `doc/sine_run.rst` |
+| `make sine-run` | the whole converter on a sine of -4.5 dBFS for 2048 cycles at typical against the model, with the model's input noise of integrator 1 added to the transistors' input (run on 0765b7d, opamp_core extracted and the rest from the schematics, against the real-number model): transistors 70.36 dB, model 69.90 dB over 10 noise seeds (1.75 dB spread), 0.27 spreads apart against 2, met; the fitted leaks and previous-bit terms move the model by -0.08 dB; record in `doc/sine_run.rst` |
 | `make demo` on a fresh clone with an empty HOME | ran through on 679f806 in 8.7 minutes beside a sine run, opamp_core extracted and the rest from the schematics: sinc2 mean 0.2998, error 0.0195 %FS, model gap 0.0244 %FS |
 | `make -j2 long-run` | the whole converter for 2000 cycles at ff_1p32V_70C and ff at 1.08 V and 70 C; both met (common modes within 1.43 mV of cycle 20, settled summing nodes at or above -1.64 mV, sinc2 mean within 0.142 %FS), record in `doc/long_run.rst` |
 

@@ -22,8 +22,9 @@ differential source with one Gaussian value a cycle from a fixed seed, stepped a
 after each rising clock edge while integrator 1's input switches are open. The model's noise at
 integrator 2 stays out, since first-order shaping keeps it far below the first integrator's in the
 band. The run on 3435d3a gave 67.37 dB against the model's 69.90 dB (1.75 dB spread over 10
-seeds), 1.44 spreads apart, which meets the line. The transistor record holds one draw of the
-noise, so its SNDR scatters as one model seed does.
+seeds), 1.44 spreads apart, which meets the line, and the run on 0765b7d, with the circuit of the
+later sign-off, gave 70.36 dB against the same 69.90 dB, 0.27 spreads apart. The transistor record
+holds one draw of the noise, so its SNDR scatters as one model seed does.
 
 The revision 3435d3a named here was a try that did not land; git log does not hold it, and its
 changes reached the history in later commits.
