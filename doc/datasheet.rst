@@ -295,7 +295,7 @@ it in its footer.
 What is not met yet
 -------------------
 
-Every row of the specification is met in the last sign-off run (clean clone of 679f806), whose last
+Every row of the specification is met in the last sign-off run (clean clone of 6dd4ec7), whose last
 lines are SIGNOFF PASS for the modulator and for the drawn core. The items that remain open stand in
 ``signoff/pending``, and ``make pending`` prints them. In plain words:
 
@@ -303,8 +303,9 @@ lines are SIGNOFF PASS for the modulator and for the drawn core. The items that 
   stretch row. Stretch rows gate nothing. The in-band circuit noise that the model draws is about
   50 to 57 uV against the 35 uV of the plan, mostly flicker noise (see the note on the noise
   budget).
-- Each 264-cycle whole-circuit deck takes 11 to 13 CPU-minutes against a line of 10. The whole
-  sign-off summed to 136.4 CPU-minutes, within its budget of 180, and a whole CI run took 20.5
-  minutes on 8 cores. The sum follows the speed of the machine: before the long decks took the
+- Each 264-cycle whole-circuit deck takes 11 to 14 CPU-minutes against a line of 10. The whole
+  sign-off summed to 152.9 CPU-minutes, within its budget of 180, and a whole CI run took 25.4
+  minutes on 8 cores (the same circuit and decks summed to 136.4 and took 20.5 minutes one day
+  earlier, on 679f806). The sum follows the speed of the machine: before the long decks took the
   trapezoidal rule, the same circuit summed to 168.3 on one day and to 210.4, over the budget, on a
   day when the machine ran 25 to 35 % slower.

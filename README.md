@@ -47,7 +47,7 @@ the branch while its pair is off.
 ## Results
 
 The figures of this project come from the sign-off run that `.ci/run` made on a clean clone of
-revision 679f806 with an empty HOME (2026-12-24). Its last lines were SIGNOFF PASS for the modulator
+revision 6dd4ec7 with an empty HOME (2026-12-25). Its last lines were SIGNOFF PASS for the modulator
 and SIGNOFF PASS for the drawn core. The power-down current on VDDA reads 13.71 nA at ff_1p32V_70C
 against the project's 40 nA, since each output pair's drivers stand on a footer that is off in
 power-down (see the note on the footers). Every modulator bench simulates opamp_core
@@ -78,16 +78,17 @@ an input pair drawn AABB, which fails the input pair's centroid row. Its picture
 The ideal loop of the numpy model (`python3 -m model.loop`) has a peak SQNR of 70.9 dB at -4.5 dBFS
 and keeps both integrator outputs within 0.35 V single-ended at 0.7 of full scale.
 
-The sign-off of that run summed to 136.4 CPU-minutes over its 170 runs (`make cpu`, which fails
-above 180), and `.ci/run` took 20.5 minutes on 8 cores with nothing else on the machine. Each
-264-cycle dc_sweep command took 11.3 to 12.6 CPU-minutes, against the 10-minute line for one deck
+The sign-off of that run summed to 152.9 CPU-minutes over its 170 runs (`make cpu`, which fails
+above 180), and `.ci/run` took 25.4 minutes on 8 cores with nothing else on the machine. Each
+264-cycle dc_sweep command took 12.8 to 14.0 CPU-minutes, against the 10-minute line for one deck
 that stays in the pending list (see the note on simulation cost). The dc_sweep decks integrate with
 the trapezoidal rule, which takes about 29 % fewer time points than gear on the logic edges. It
 gives the same error and model gap as gear at three corners, and at ss_1p08V_0C it takes a decision
 on 0.15 mV in 5.8 ns that gear let hang for a cycle. Every other deck keeps gear. The sum follows
 the speed of the machine as well as the decks: the same circuit with gear in every deck summed to
 168.3 on one day (51f800b, a try that did not land) and to 210.4, over the budget, on a day when this
-machine ran 25 to 35 % slower (clean clone of e895cd4).
+machine ran 25 to 35 % slower (clean clone of e895cd4). With trap, the same circuit and decks
+summed to 136.4 on a clean clone of 679f806 one day before the run above, with the same value in every row.
 
 ### Runs outside CI
 

@@ -365,6 +365,13 @@ ss_1p08V_0C 0.0195 and 0.0122 %FS with decision_ns 5.814, ss_1p08V_70C 0.0317 an
 0.1294 and 0.0854 %FS), and the worst level at typical is -0.7 of full scale at 0.1025 %FS, as
 with gear. The 10-minute line for one deck is still missed and stays in the pending list.
 
+The clean-clone sign-off of 6dd4ec7 one day later, with the same circuit and decks and nothing else
+running, summed to 152.9 CPU-minutes, and `.ci/run` took 25.4 minutes, again with SIGNOFF PASS for
+both configurations and the same values in every row. Its dc_sweep commands took 12.78 to 14.01
+CPU-minutes each (106.61 in all), the model's sweeps 15.00, the wake-up commands 14.08 and the
+settling commands 5.08: the whole sum moved by 12 % with the speed of the machine alone, and 27
+CPU-minutes of margin remained below 180.
+
 The revisions 07efa98, a6cf9c7, 415e938, 47f3338, cadbc75, 7e7d3d4 and 51f800b named here were
 tries that did not land; git log does not hold them, and their changes reached the history in later
 commits.
