@@ -301,7 +301,8 @@ of a later reading of the plan.
        ran 25 to 35 % slower (e895cd4). The dc_sweep decks then took the trapezoidal rule, with
        29 % fewer time points, the same error and model gap at three corners and no hang at
        ss_1p08V_0C; on a clean clone of 679f806 the sum was 136.4 CPU-minutes and .ci/run took
-       20.5 minutes, and with the same decks on 6dd4ec7 one day later 152.9 and 25.4 minutes. The wake-up decks keep gear, since trap rings the bias monitor's current.
+       20.5 minutes, and with the same decks on 6dd4ec7 one day later 152.9 and 25.4 minutes.
+       The wake-up decks keep gear, since trap rings the bias monitor's current.
        Three settings stay out because of the deck at ss_1p08V_0C: a 0.4 ns rising edge let a
        decision hang until the end of the deck, trtol 2 let one hang for three cycles, and 0.4 ns
        edge points stopped it on a step that no Newton iteration recovered; trap stopped it too

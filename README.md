@@ -88,7 +88,8 @@ on 0.15 mV in 5.8 ns that gear let hang for a cycle. Every other deck keeps gear
 the speed of the machine as well as the decks: the same circuit with gear in every deck summed to
 168.3 on one day (51f800b, a try that did not land) and to 210.4, over the budget, on a day when this
 machine ran 25 to 35 % slower (clean clone of e895cd4). With trap, the same circuit and decks
-summed to 136.4 on a clean clone of 679f806 one day before the run above, with the same value in every row.
+summed to 136.4 on a clean clone of 679f806 one day before the run above, with the same value in
+every row.
 
 ### Runs outside CI
 
